@@ -1,0 +1,82 @@
+# ============================================================================
+# Makefile
+# Build, simulation and sign-off targets of the JEWRA macro
+# ============================================================================
+
+SHELL        := /bin/bash
+PDK_ROOT     ?= /opt/pdk
+PDK          ?= sky130A
+XSCHEMRC     := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON       ?= python3
+CONFIG       := signoff/jewra.toml
+
+SCHEMATICS   := $(wildcard xschem/*.sch)
+NETLISTS     := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
+RTL          := rtl/jewra_ctrl.sv rtl/jewra_ctrl_cosim.sv
+COSIM        := build/rtl/jewra_ctrl_cosim.vvp
+HOSTS        := build/rtl/host_func_16.vvp build/rtl/host_func_4.vvp build/rtl/host_read.vvp
+LEVELS       := spice/wire_loads.spice spice/column.spice spice/array.spice spice/jewra.spice
+
+.PHONY: all netlist levels rtl typ corners core model datasheet test pytest signoff clean
+
+all: netlist levels rtl
+
+# ----------------------------------------------------------------------------
+# Schematics to SPICE
+# ----------------------------------------------------------------------------
+netlist: $(NETLISTS)
+
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/spice $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/spice -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# SPICE levels above the leaves
+# ----------------------------------------------------------------------------
+levels: $(LEVELS)
+
+$(LEVELS) &: spice/netlist_levels.py
+	$(PYTHON) spice/netlist_levels.py
+
+# ----------------------------------------------------------------------------
+# Logic and bench hosts for d_cosim
+# ----------------------------------------------------------------------------
+rtl: $(COSIM) $(HOSTS)
+
+$(COSIM): $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s jewra_ctrl_cosim $(RTL)
+
+build/rtl/host_func_%.vvp: benches/host_func.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DHOST_WORDS=$* -o $@ -s host_func_cosim $<
+
+build/rtl/host_read.vvp: benches/host_read.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s host_read_cosim $<
+
+# ----------------------------------------------------------------------------
+# User targets
+# ----------------------------------------------------------------------------
+typ: all
+	signoff sim $(CONFIG) func_typ --corner tt
+
+corners: all
+	for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
+	    signoff sim $(CONFIG) func_corners --corner $$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) offset --samples 30
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+* ============================================================================
+* macro_harness.spice
+* Supplies, clock, logic, host and loads around the macro
+* ============================================================================
+
+.include $ROOT/benches/mtj.spice
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/jewra.spice
+.include $ROOT/spice/jewra_logic.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bench bias
+* ----------------------------------------------------------------------------
+vdd      vdd       0  {vdd}
+vddh     vddh      0  {vddh}
+vvb      vb_source 0  1.0
+rvb      vb_source vb 10
+iird     vdd       ird 30u
+rird     vdd       ird 10meg
+
+* ----------------------------------------------------------------------------
+* Clock, 400 MHz with 100 ps edges from 50 Ohm
+* ----------------------------------------------------------------------------
+vclk     clk_source 0 pulse 0 {vdd} 1.25n 100p 100p 1.15n 2.5n
+rclk     clk_source clk 50
+cclk     clk 0 5f
+
+* ----------------------------------------------------------------------------
+* Sequencer and macro
+* ----------------------------------------------------------------------------
+xlogic clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
++ din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready valid wl_on0
++ wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9 wl_on10
++ wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0 rsl_on1
++ rsl_on2 rsl_on3 rsl_on4 rsl_on5 rsl_on6 rsl_on7 rsl_on8 rsl_on9 rsl_on10
++ rsl_on11 rsl_on12 rsl_on13 rsl_on14 rsl_on15 rsl_on16 rsl_on17 rd wr se
++ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
++ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd 0 jewra_logic
+xjewra vdd vddh 0 vb ird wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6
++ wl_on7 wl_on8 wl_on9 wl_on10 wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16
++ wl_on17 rsl_on0 rsl_on1 rsl_on2 rsl_on3 rsl_on4 rsl_on5 rsl_on6 rsl_on7
++ rsl_on8 rsl_on9 rsl_on10 rsl_on11 rsl_on12 rsl_on13 rsl_on14 rsl_on15
++ rsl_on16 rsl_on17 rd wr se wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6
++ wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 dout0
++ dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12
++ dout13 dout14 dout15 jewra rp={junction_rp} rap={junction_rap}
++ rp_ref={junction_rp} s0={row0_state} s1={row1_state} sp={ref_p_state}
++ sap={ref_ap_state}
+
+* ----------------------------------------------------------------------------
+* Output loads, one kit buffer each
+* ----------------------------------------------------------------------------
+xload0  dout0  0 0 vdd vdd dq0  sky130_fd_sc_hd__buf_2
+xload1  dout1  0 0 vdd vdd dq1  sky130_fd_sc_hd__buf_2
+xload2  dout2  0 0 vdd vdd dq2  sky130_fd_sc_hd__buf_2
+xload3  dout3  0 0 vdd vdd dq3  sky130_fd_sc_hd__buf_2
+xload4  dout4  0 0 vdd vdd dq4  sky130_fd_sc_hd__buf_2
+xload5  dout5  0 0 vdd vdd dq5  sky130_fd_sc_hd__buf_2
+xload6  dout6  0 0 vdd vdd dq6  sky130_fd_sc_hd__buf_2
+xload7  dout7  0 0 vdd vdd dq7  sky130_fd_sc_hd__buf_2
+xload8  dout8  0 0 vdd vdd dq8  sky130_fd_sc_hd__buf_2
+xload9  dout9  0 0 vdd vdd dq9  sky130_fd_sc_hd__buf_2
+xload10 dout10 0 0 vdd vdd dq10 sky130_fd_sc_hd__buf_2
+xload11 dout11 0 0 vdd vdd dq11 sky130_fd_sc_hd__buf_2
+xload12 dout12 0 0 vdd vdd dq12 sky130_fd_sc_hd__buf_2
+xload13 dout13 0 0 vdd vdd dq13 sky130_fd_sc_hd__buf_2
+xload14 dout14 0 0 vdd vdd dq14 sky130_fd_sc_hd__buf_2
+xload15 dout15 0 0 vdd vdd dq15 sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Bench host, through 100 Ohm into the sequencer's inputs
+* ----------------------------------------------------------------------------
+ahost_in [clk ready valid dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5
++ dq4 dq3 dq2 dq1 dq0] [d_clk d_ready d_valid d_dq15 d_dq14 d_dq13 d_dq12
++ d_dq11 d_dq10 d_dq9 d_dq8 d_dq7 d_dq6 d_dq5 d_dq4 d_dq3 d_dq2 d_dq1 d_dq0]
++ host_adc
+ahost [d_clk d_ready d_valid d_dq15 d_dq14 d_dq13 d_dq12 d_dq11 d_dq10 d_dq9
++ d_dq8 d_dq7 d_dq6 d_dq5 d_dq4 d_dq3 d_dq2 d_dq1 d_dq0] [h_rst_n h_req h_we
++ h_addr3 h_addr2 h_addr1 h_addr0 h_din15 h_din14 h_din13 h_din12 h_din11
++ h_din10 h_din9 h_din8 h_din7 h_din6 h_din5 h_din4 h_din3 h_din2 h_din1
++ h_din0 h_done h_ok9 h_ok8 h_ok7 h_ok6 h_ok5 h_ok4 h_ok3 h_ok2 h_ok1 h_ok0]
++ host_model
+ahost_out [h_rst_n h_req h_we h_addr3 h_addr2 h_addr1 h_addr0 h_din15 h_din14
++ h_din13 h_din12 h_din11 h_din10 h_din9 h_din8 h_din7 h_din6 h_din5 h_din4
++ h_din3 h_din2 h_din1 h_din0 h_done h_ok9 h_ok8 h_ok7 h_ok6 h_ok5 h_ok4 h_ok3
++ h_ok2 h_ok1 h_ok0] [hs_rst_n hs_req hs_we hs_addr3 hs_addr2 hs_addr1
++ hs_addr0 hs_din15 hs_din14 hs_din13 hs_din12 hs_din11 hs_din10 hs_din9
++ hs_din8 hs_din7 hs_din6 hs_din5 hs_din4 hs_din3 hs_din2 hs_din1 hs_din0
++ hs_done hs_ok9 hs_ok8 hs_ok7 hs_ok6 hs_ok5 hs_ok4 hs_ok3 hs_ok2 hs_ok1
++ hs_ok0] host_dac
+rrst_n   hs_rst_n   rst_n   100
+rreq     hs_req     req     100
+rwe      hs_we      we      100
+raddr3   hs_addr3   addr3   100
+raddr2   hs_addr2   addr2   100
+raddr1   hs_addr1   addr1   100
+raddr0   hs_addr0   addr0   100
+rdin15   hs_din15   din15   100
+rdin14   hs_din14   din14   100
+rdin13   hs_din13   din13   100
+rdin12   hs_din12   din12   100
+rdin11   hs_din11   din11   100
+rdin10   hs_din10   din10   100
+rdin9    hs_din9    din9    100
+rdin8    hs_din8    din8    100
+rdin7    hs_din7    din7    100
+rdin6    hs_din6    din6    100
+rdin5    hs_din5    din5    100
+rdin4    hs_din4    din4    100
+rdin3    hs_din3    din3    100
+rdin2    hs_din2    din2    100
+rdin1    hs_din1    din1    100
+rdin0    hs_din0    din0    100
+.model host_adc adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
+.model host_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+

@@ -1,0 +1,70 @@
+JEWRA read: first read after read-mode entry and back-to-back reads
+* ============================================================================
+* read.spice
+* Read access from word-line enable to latched data
+* ============================================================================
+
+* Row 0 holds all P and row 1 all AP, so every burst read moves all 16
+* outputs. The first read of row 1 is the first after read-mode entry.
+.param junction_rp  = 2.5k
+.param junction_rap = 5k
+.param row0_state   = 0
+.param row1_state   = 1
+.param ref_p_state  = 0
+.param ref_ap_state = 1
+
+.include $ROOT/benches/macro_harness.spice
+.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_read.vvp"]
+
+.control
+save v(vdd) v(wl_on0) v(wl_on1) v(hs_done) v(hs_ok0) v(hs_ok1) v(hs_ok2) v(hs_ok3)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+stop when v(hs_done) > 0.9
+tran 20p 220n
+
+let half = v(vdd)[0] / 2
+let worst = 0
+let first = 0
+
+* Reads of row 1: every output rises
+foreach count 1 2 3 4
+  let start = 1
+  meas tran start when v(wl_on1)=$&half rise=$count
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let latched = 2
+    meas tran latched when v(dout$column)=$&half rise=1 td=$&start
+    let access = latched - start
+    if access gt worst
+      let worst = access
+    end
+    if $count = 1 and access gt first
+      let first = access
+    end
+  end
+end
+
+* Reads of row 0 in the burst: every output falls
+foreach count 2 3 4 5
+  let start = 1
+  meas tran start when v(wl_on0)=$&half rise=$count
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let latched = 2
+    meas tran latched when v(dout$column)=$&half fall=1 td=$&start
+    let access = latched - start
+    if access gt worst
+      let worst = access
+    end
+  end
+end
+
+let last = length(time) - 1
+let reads = (v(hs_ok0)[last] gt 0.5) + 2 * (v(hs_ok1)[last] gt 0.5)
+let reads = reads + 4 * (v(hs_ok2)[last] gt 0.5) + 8 * (v(hs_ok3)[last] gt 0.5)
+let access_ns = worst * 1e9
+let first_ns = first * 1e9
+echo "reads_ok = $&reads"
+echo "first_access_ns = $&first_ns"
+echo "access_ns = $&access_ns"
+.endc
+.end

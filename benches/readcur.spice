@@ -1,0 +1,133 @@
+JEWRA readcur: junction read currents of storage and reference cells
+* ============================================================================
+* readcur.spice
+* Junction read currents against the bench read current
+* ============================================================================
+
+.include $ROOT/benches/mtj.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bench bias
+* ----------------------------------------------------------------------------
+Vdd    vdd    0 {vdd}
+Vddh   vddh   0 {vddh}
+Vvb    vb_src 0 1.0
+Rvb    vb_src vb 10
+Iird   vdd    ird_src 30u
+Rird   ird_src ird 1k
+
+* ----------------------------------------------------------------------------
+* Controls through kit buffers
+* ----------------------------------------------------------------------------
+* Row 1 (AP) is read first, row 0 (P) second. Both reference word lines stay
+* enabled for all of read mode.
+.subckt drive in out vdd
+xbuffer in 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
+.ends
+
+Vrd     rd_in     0 pulse(0 {vdd} 1n  100p 100p 200n 400n)
+Vwlref  wlref_in  0 pulse(0 {vdd} 1n  100p 100p 200n 400n)
+Vwl0    wl0_in    0 pulse(0 {vdd} 22n 100p 100p 7.4n 400n)
+Vwl1    wl1_in    0 pulse(0 {vdd} 12n 100p 100p 7.4n 400n)
+Vrsl0   rsl0_in   0 pulse(0 {vdd} 22n 100p 100p 7.4n 400n)
+Vrsl1   rsl1_in   0 pulse(0 {vdd} 12n 100p 100p 7.4n 400n)
+Vrslref rslref_in 0 pulse(0 {vdd} 12n 100p 100p 7.4n 10n)
+Vse     se_in     0 pulse(0 {vdd} 17n 100p 100p 2.4n 10n)
+Vwr     wr_in     0 0
+Vdin    din_in    0 0
+
+xdrive_rd     rd_in     rd     vdd drive
+xdrive_wlref  wlref_in  wlref_on  vdd drive
+xdrive_wl0    wl0_in    wl0_on    vdd drive
+xdrive_wl1    wl1_in    wl1_on    vdd drive
+xdrive_rsl0   rsl0_in   rsl0_on   vdd drive
+xdrive_rsl1   rsl1_in   rsl1_on   vdd drive
+xdrive_rslref rslref_in rslref_on vdd drive
+xdrive_se     se_in     se     vdd drive
+xdrive_wr     wr_in     wr     vdd drive
+xdrive_din    din_in    din    vdd drive
+
+* ----------------------------------------------------------------------------
+* Read bias, row drivers and write driver
+* ----------------------------------------------------------------------------
+xbias  ird rd wlr vdd vddh 0 read_bias
+xrow0  wl0_on rsl0_on rd wlr wl0 rsl0 vdd vddh 0 wordline_driver
+xrow1  wl1_on rsl1_on rd wlr wl1 rsl1 vdd vddh 0 wordline_driver
+xrowp  wlref_on rslref_on rd wlr wlp rslp vdd vddh 0 wordline_driver_ref
+xrowap wlref_on rslref_on rd wlr wlap rslap vdd vddh 0 wordline_driver_ref
+xwrite wr din rd vb bl sl vdd 0 write_driver
+
+* Each word line carries 16 M1 gates and its wire
+Cwl0  wl0  0 0.45p
+Cwl1  wl1  0 0.45p
+Cwlp  wlp  0 0.45p
+Cwlap wlap 0 0.45p
+
+* ----------------------------------------------------------------------------
+* Junctions and read core
+* ----------------------------------------------------------------------------
+Vj0  bl b0  0
+Vj1  bl b1  0
+Vjp  bl bp  0
+Vjap bl bap 0
+xj0  b0  x0  mtj rp=2.5k rap=5k state0=0
+xj1  b1  x1  mtj rp=2.5k rap=5k state0=1
+xjp  bp  xp  mtj rp=2.5k rap=5k state0=0
+xjap bap xap mtj rp=2.5k rap=5k state0=1
+
+xcore rl rlr x0 x1 xp xap sl wl0 wl1 wlp wlap rsl0 rsl1 rslp rslap rd se dout vdd 0 read_core
+Crl  rl  0 60f
+Crlr rlr 0 10f
+xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vdd) i(vj0) i(vj1) i(vjp) i(vjap)
+tran 10p 30n
+
+* ----------------------------------------------------------------------------
+* Currents just before each sense enable
+* ----------------------------------------------------------------------------
+let i_ap = -1
+let i_p = -1
+let i_ref_p1 = -1
+let i_ref_ap1 = -1
+let i_ref_p0 = -1
+let i_ref_ap0 = -1
+meas tran i_ap      find i(vj1)  at=16.9n
+meas tran i_ref_p1  find i(vjp)  at=16.9n
+meas tran i_ref_ap1 find i(vjap) at=16.9n
+meas tran i_p       find i(vj0)  at=26.9n
+meas tran i_ref_p0  find i(vjp)  at=26.9n
+meas tran i_ref_ap0 find i(vjap) at=26.9n
+
+* ----------------------------------------------------------------------------
+* Largest current and largest deviation from I_rd
+* ----------------------------------------------------------------------------
+let found = 1
+let largest = 0
+let worst = 0
+foreach name i_ap i_p i_ref_p1 i_ref_ap1 i_ref_p0 i_ref_ap0
+  let value = $name
+  if value le 0
+    let found = 0
+  end
+  if value gt largest
+    let largest = value
+  end
+  let deviation = abs(value / 30u - 1) * 100
+  if deviation gt worst
+    let worst = deviation
+  end
+end
+
+if found = 0
+  echo "ERROR: a junction current was not found or had the wrong sign"
+else
+  let iread_ua = largest * 1e6
+  let ird_error_pct = worst
+  echo "iread_ua = $&iread_ua"
+  echo "ird_error_pct = $&ird_error_pct"
+end
+.endc
+.end

@@ -1,0 +1,291 @@
+JEWRA separation: cell against reference current on 16 columns
+* ============================================================================
+* separation.spice
+* Cell and reference read currents at sense enable
+* ============================================================================
+
+* R_P of the selected row and of the P references, in sigmas of 3 %
+.param rp_cell_sigma  = 0
+.param rp_ref_sigma   = 0
+.param cell_sigma     = {rp_cell_sigma}
+.param ref_sigma      = {rp_ref_sigma}
+.param cell_rp        = {2.5k * (1 + 0.03 * cell_sigma)}
+.param ref_rp         = {2.5k * (1 + 0.03 * ref_sigma)}
+.param selected_state = 0
+.param other_state    = {1 - selected_state}
+
+.include $ROOT/benches/mtj.spice
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/jewra.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bench bias
+* ----------------------------------------------------------------------------
+vdd      vdd       0  {vdd}
+vddh     vddh      0  {vddh}
+vvb      vb_source 0  1.0
+rvb      vb_source vb 10
+iird     vdd       ird 30u
+rird     vdd       ird 10meg
+
+* ----------------------------------------------------------------------------
+* Controls through kit buffers: read mode at 2 ns, access at 12 ns,
+* sense enable at 17 ns
+* ----------------------------------------------------------------------------
+vrd      rd_source     0 pwl 0 0 2n 0 2.1n {vdd}
+vaccess  access_source 0 pwl 0 0 12n 0 12.1n {vdd}
+vsense   sense_source  0 pwl 0 0 17n 0 17.1n {vdd}
+rrd      rd_source     rd_in     50
+raccess  access_source access_in 50
+rsense   sense_source  sense_in  50
+xrd      rd_in     0 0 vdd vdd rd     sky130_fd_sc_hd__buf_16
+xaccess  access_in 0 0 vdd vdd access sky130_fd_sc_hd__buf_8
+xsense   sense_in  0 0 vdd vdd se     sky130_fd_sc_hd__buf_16
+xlow     0         0 0 vdd vdd low    sky130_fd_sc_hd__buf_8
+
+* ----------------------------------------------------------------------------
+* Macro, row 0 selected, every other row opposite
+* ----------------------------------------------------------------------------
+xjewra vdd vddh 0 vb ird access low low low low low low low low low low low
++ low low low low rd rd access low low low low low low low low low
++ low low low low low low access access rd low se low low low low low low
++ low low low low low low low low low low dout0 dout1 dout2 dout3 dout4 dout5
++ dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 jewra
++ rp={cell_rp} rap=5k rp_ref={ref_rp} s0={selected_state} s1={other_state}
++ s2={other_state} s3={other_state} s4={other_state} s5={other_state}
++ s6={other_state} s7={other_state} s8={other_state} s9={other_state}
++ s10={other_state} s11={other_state} s12={other_state} s13={other_state}
++ s14={other_state} s15={other_state} sp=0 sap=1
+
+* output loads
+xload0  dout0  0 0 vdd vdd dq0  sky130_fd_sc_hd__buf_2
+xload1  dout1  0 0 vdd vdd dq1  sky130_fd_sc_hd__buf_2
+xload2  dout2  0 0 vdd vdd dq2  sky130_fd_sc_hd__buf_2
+xload3  dout3  0 0 vdd vdd dq3  sky130_fd_sc_hd__buf_2
+xload4  dout4  0 0 vdd vdd dq4  sky130_fd_sc_hd__buf_2
+xload5  dout5  0 0 vdd vdd dq5  sky130_fd_sc_hd__buf_2
+xload6  dout6  0 0 vdd vdd dq6  sky130_fd_sc_hd__buf_2
+xload7  dout7  0 0 vdd vdd dq7  sky130_fd_sc_hd__buf_2
+xload8  dout8  0 0 vdd vdd dq8  sky130_fd_sc_hd__buf_2
+xload9  dout9  0 0 vdd vdd dq9  sky130_fd_sc_hd__buf_2
+xload10 dout10 0 0 vdd vdd dq10 sky130_fd_sc_hd__buf_2
+xload11 dout11 0 0 vdd vdd dq11 sky130_fd_sc_hd__buf_2
+xload12 dout12 0 0 vdd vdd dq12 sky130_fd_sc_hd__buf_2
+xload13 dout13 0 0 vdd vdd dq13 sky130_fd_sc_hd__buf_2
+xload14 dout14 0 0 vdd vdd dq14 sky130_fd_sc_hd__buf_2
+xload15 dout15 0 0 vdd vdd dq15 sky130_fd_sc_hd__buf_2
+
+.control
+let worst = 1
+foreach state 0 1
+  alterparam selected_state = $state
+  reset
+
+  * saves are cleared by reset, so they follow it
+  save @m.xjewra.xarray.xcolumn0.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn0.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn0.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn0.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn1.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn1.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn1.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn1.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn2.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn2.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn2.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn2.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn3.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn3.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn3.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn3.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn4.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn4.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn4.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn4.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn5.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn5.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn5.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn5.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn6.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn6.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn6.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn6.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn7.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn7.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn7.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn7.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn8.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn8.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn8.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn8.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn9.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn9.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn9.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn9.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn10.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn10.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn10.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn10.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn11.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn11.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn11.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn11.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn12.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn12.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn12.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn12.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn13.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn13.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn13.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn13.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn14.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn14.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn14.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn14.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn15.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn15.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.xjewra.xarray.xcolumn15.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn15.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+  save v(se) v(vdd)
+  tran 50p 18n
+
+  * currents at the sense-enable instant
+  let half = v(vdd)[0] / 2
+  let sense = 1
+  meas tran sense when v(se)=$&half rise=1
+  meas tran cell_a find @m.xjewra.xarray.xcolumn0.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn0.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn0.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn0.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn1.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn1.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn1.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn1.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn2.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn2.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn2.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn2.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn3.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn3.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn3.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn3.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn4.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn4.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn4.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn4.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn5.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn5.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn5.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn5.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn6.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn6.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn6.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn6.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn7.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn7.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn7.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn7.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn8.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn8.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn8.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn8.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn9.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn9.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn9.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn9.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn10.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn10.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn10.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn10.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn11.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn11.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn11.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn11.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn12.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn12.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn12.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn12.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn13.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn13.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn13.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn13.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn14.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn14.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn14.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn14.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+  meas tran cell_a find @m.xjewra.xarray.xcolumn15.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran cell_b find @m.xjewra.xarray.xcolumn15.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_p find @m.xjewra.xarray.xcolumn15.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  meas tran ref_ap find @m.xjewra.xarray.xcolumn15.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
+  let cell = cell_a + cell_b
+  let reference = ref_p + ref_ap
+  let margin = (1 - 2 * $state) * (cell - reference)
+  if margin lt worst
+    let worst = margin
+  end
+end
+
+let sep_ua = worst * 1e6
+echo "sep_ua = $&sep_ua"
+.endc
+.end
