@@ -14,7 +14,7 @@ SCHEMATICS   := $(wildcard xschem/*.sch)
 NETLISTS     := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 RTL          := rtl/jewra_ctrl.sv rtl/jewra_ctrl_cosim.sv
 COSIM        := build/rtl/jewra_ctrl_cosim.vvp
-HOSTS        := build/rtl/host_func_16.vvp build/rtl/host_func_4.vvp build/rtl/host_read.vvp
+HOSTS        := build/rtl/bench_func_16.vvp build/rtl/bench_func_4.vvp build/rtl/bench_read.vvp
 LEVELS       := spice/wire_loads.spice spice/column.spice spice/array.spice spice/jewra.spice
 
 .PHONY: all netlist levels rtl typ corners core model datasheet test pytest signoff clean
@@ -50,13 +50,15 @@ $(COSIM): $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s jewra_ctrl_cosim $(RTL)
 
-build/rtl/host_func_%.vvp: benches/host_func.sv
+build/rtl/bench_func_%.vvp: benches/host_func.sv benches/bench_cosim.sv $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -DHOST_WORDS=$* -o $@ -s host_func_cosim $<
+	iverilog -g2012 -DHOST_WORDS=$* -DHOST_MODULE=host_func_cosim -o $@ -s bench_cosim \
+	    $(RTL) benches/host_func.sv benches/bench_cosim.sv
 
-build/rtl/host_read.vvp: benches/host_read.sv
+build/rtl/bench_read.vvp: benches/host_read.sv benches/bench_cosim.sv $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s host_read_cosim $<
+	iverilog -g2012 -DHOST_MODULE=host_read_cosim -o $@ -s bench_cosim \
+	    $(RTL) benches/host_read.sv benches/bench_cosim.sv
 
 # ----------------------------------------------------------------------------
 # User targets

@@ -12,12 +12,12 @@ JEWRA energy: one 16-bit read in a burst, every supply and V_b
 .param ref_ap_state = 1
 
 .include $ROOT/benches/macro_harness.spice
-.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_read.vvp"]
+.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_read.vvp"]
 
 .control
 save v(vdd) v(vddh) v(vb_source) i(vdd) i(vddh) i(vvb) v(wl_on0) v(hs_done)
 stop when v(hs_done) > 0.9
-tran 20p 220n
+tran 50p 220n
 
 * One read is three cycles, from a word-line enable in the middle of the burst.
 * The bench read current comes from vdd, so I_rd is in the vdd term.

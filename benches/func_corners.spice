@@ -14,13 +14,13 @@ JEWRA func_corners: checkerboard and inverse in four words from reset
 .param ref_ap_state = 0
 
 .include $ROOT/benches/macro_harness.spice
-.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_func_4.vvp"]
+.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_func_4.vvp"]
 
 .control
 save v(hs_done) v(hs_ok0) v(hs_ok1) v(hs_ok2) v(hs_ok3) v(hs_ok4)
 + v(hs_ok5) v(hs_ok6) v(hs_ok7) v(hs_ok8) v(hs_ok9)
 stop when v(hs_done) > 0.9
-tran 20p 400n
+tran 100p 400n
 
 * bits read back, from the host's count
 let last = length(time) - 1

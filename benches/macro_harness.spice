@@ -28,7 +28,7 @@ rclk     clk_source clk 50
 cclk     clk 0 5f
 
 * ----------------------------------------------------------------------------
-* Sequencer and macro
+* Sequencer bridges and buffers, and the macro
 * ----------------------------------------------------------------------------
 xlogic clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 + din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready valid wl_on0
@@ -37,7 +37,17 @@ xlogic clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 + rsl_on2 rsl_on3 rsl_on4 rsl_on5 rsl_on6 rsl_on7 rsl_on8 rsl_on9 rsl_on10
 + rsl_on11 rsl_on12 rsl_on13 rsl_on14 rsl_on15 rsl_on16 rsl_on17 rd wr se
 + wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
-+ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd 0 jewra_logic
++ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd 0 d_clk d_rst_n d_req
++ d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1 d_din2 d_din3 d_din4
++ d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11 d_din12 d_din13 d_din14
++ d_din15 q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2 q_wl_on3 q_wl_on4
++ q_wl_on5 q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10 q_wl_on11 q_wl_on12
++ q_wl_on13 q_wl_on14 q_wl_on15 q_wl_on16 q_wl_on17 q_rsl_on0 q_rsl_on1
++ q_rsl_on2 q_rsl_on3 q_rsl_on4 q_rsl_on5 q_rsl_on6 q_rsl_on7 q_rsl_on8
++ q_rsl_on9 q_rsl_on10 q_rsl_on11 q_rsl_on12 q_rsl_on13 q_rsl_on14 q_rsl_on15
++ q_rsl_on16 q_rsl_on17 q_rd q_wr q_se q_wdata0 q_wdata1 q_wdata2 q_wdata3
++ q_wdata4 q_wdata5 q_wdata6 q_wdata7 q_wdata8 q_wdata9 q_wdata10 q_wdata11
++ q_wdata12 q_wdata13 q_wdata14 q_wdata15 jewra_logic_io
 xjewra vdd vddh 0 vb ird wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6
 + wl_on7 wl_on8 wl_on9 wl_on10 wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16
 + wl_on17 rsl_on0 rsl_on1 rsl_on2 rsl_on3 rsl_on4 rsl_on5 rsl_on6 rsl_on7
@@ -72,13 +82,26 @@ xload15 dout15 0 0 vdd vdd dq15 sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Bench host, through 100 Ohm into the sequencer's inputs
 * ----------------------------------------------------------------------------
+* Icarus runs once in an ngspice process, so the sequencer and the host share
+* the d_cosim instance abench (benches/bench_cosim.sv). They meet only through
+* the analog nets of this bench.
 ahost_in [clk ready valid dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5
-+ dq4 dq3 dq2 dq1 dq0] [d_clk d_ready d_valid d_dq15 d_dq14 d_dq13 d_dq12
-+ d_dq11 d_dq10 d_dq9 d_dq8 d_dq7 d_dq6 d_dq5 d_dq4 d_dq3 d_dq2 d_dq1 d_dq0]
-+ host_adc
-ahost [d_clk d_ready d_valid d_dq15 d_dq14 d_dq13 d_dq12 d_dq11 d_dq10 d_dq9
-+ d_dq8 d_dq7 d_dq6 d_dq5 d_dq4 d_dq3 d_dq2 d_dq1 d_dq0] [h_rst_n h_req h_we
-+ h_addr3 h_addr2 h_addr1 h_addr0 h_din15 h_din14 h_din13 h_din12 h_din11
++ dq4 dq3 dq2 dq1 dq0] [hd_clk hd_ready hd_valid hd_dq15 hd_dq14 hd_dq13
++ hd_dq12 hd_dq11 hd_dq10 hd_dq9 hd_dq8 hd_dq7 hd_dq6 hd_dq5 hd_dq4 hd_dq3
++ hd_dq2 hd_dq1 hd_dq0] host_adc
+abench [d_clk d_rst_n d_req d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1
++ d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11
++ d_din12 d_din13 d_din14 d_din15 hd_clk hd_ready hd_valid hd_dq15 hd_dq14
++ hd_dq13 hd_dq12 hd_dq11 hd_dq10 hd_dq9 hd_dq8 hd_dq7 hd_dq6 hd_dq5 hd_dq4
++ hd_dq3 hd_dq2 hd_dq1 hd_dq0] [q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2
++ q_wl_on3 q_wl_on4 q_wl_on5 q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10
++ q_wl_on11 q_wl_on12 q_wl_on13 q_wl_on14 q_wl_on15 q_wl_on16 q_wl_on17
++ q_rsl_on0 q_rsl_on1 q_rsl_on2 q_rsl_on3 q_rsl_on4 q_rsl_on5 q_rsl_on6
++ q_rsl_on7 q_rsl_on8 q_rsl_on9 q_rsl_on10 q_rsl_on11 q_rsl_on12 q_rsl_on13
++ q_rsl_on14 q_rsl_on15 q_rsl_on16 q_rsl_on17 q_rd q_wr q_se q_wdata0 q_wdata1
++ q_wdata2 q_wdata3 q_wdata4 q_wdata5 q_wdata6 q_wdata7 q_wdata8 q_wdata9
++ q_wdata10 q_wdata11 q_wdata12 q_wdata13 q_wdata14 q_wdata15 h_rst_n h_req
++ h_we h_addr3 h_addr2 h_addr1 h_addr0 h_din15 h_din14 h_din13 h_din12 h_din11
 + h_din10 h_din9 h_din8 h_din7 h_din6 h_din5 h_din4 h_din3 h_din2 h_din1
 + h_din0 h_done h_ok9 h_ok8 h_ok7 h_ok6 h_ok5 h_ok4 h_ok3 h_ok2 h_ok1 h_ok0]
 + host_model

@@ -34,7 +34,7 @@ xbuffer in 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
 
 Von    on_in  0 {vdd}
 Voff   off_in 0 0
-Vse    se_in  0 pulse(0 {vdd} 0.2n 50p 50p 5n 10n)
+Vse    se_in  0 pulse(0 {vdd} 0.1n 50p 50p 5n 10n)
 
 xdrive_on  on_in  on  vdd drive
 xdrive_off off_in off vdd drive
@@ -43,37 +43,32 @@ xdrive_se  se_in  se  vdd drive
 * ----------------------------------------------------------------------------
 * Read bias, row drivers and write driver
 * ----------------------------------------------------------------------------
+* One reference driver serves both reference rows. In one column its rsl
+* stage carries a single full cell current, as in the array.
 xbias  ird on wlr vdd vddh 0 read_bias
-xrow0  on  on  on wlr wl0  rsl0  vdd vddh 0 wordline_driver
-xrow1  off off on wlr wl1  rsl1  vdd vddh 0 wordline_driver
-xrowp  on  on  on wlr wlp  rslp  vdd vddh 0 wordline_driver_ref
-xrowap on  on  on wlr wlap rslap vdd vddh 0 wordline_driver_ref
+xrow0  on on on wlr wl0   rsl0   vdd vddh 0 wordline_driver
+xrowr  on on on wlr wlref rslref vdd vddh 0 wordline_driver_ref
 xwrite off off on vb bl sl vdd 0 write_driver
 
-Cwl0  wl0  0 0.45p
-Cwl1  wl1  0 0.45p
-Cwlp  wlp  0 0.45p
-Cwlap wlap 0 0.45p
+Cwl0   wl0   0 0.45p
+Cwlref wlref 0 0.9p
 
 * ----------------------------------------------------------------------------
 * Junctions and read core
 * ----------------------------------------------------------------------------
-Vcell  rsl0  rsl0_cell  0
-Vrefp  rslp  rslp_cell  0
-Vrefap rslap rslap_cell 0
+* Row 1 is idle, with its word line grounded and its rsl at VDD.
 xj0  bl x0  mtj rp={r_cell} rap={r_cell} state0=0
 xj1  bl x1  mtj rp=2.5k rap=5k state0=1
 xjp  bl xp  mtj rp=2.5k rap=5k state0=0
 xjap bl xap mtj rp=2.5k rap=5k state0=1
 
-xcore rl rlr x0 x1 xp xap sl wl0 wl1 wlp wlap rsl0_cell rsl1 rslp_cell rslap_cell on se dout vdd 0 read_core
+xcore rl rlr x0 x1 xp xap sl wl0 0 wlref wlref rsl0 vdd rslref rslref on se dout vdd 0 read_core
 Crl  rl  0 60f
 Crlr rlr 0 10f
 xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(dout) i(vcell) i(vrefp) i(vrefap)
 
 * ----------------------------------------------------------------------------
 * Separation of this sample
@@ -81,12 +76,16 @@ save v(vdd) v(dout) i(vcell) i(vrefp) i(vrefap)
 * Results are kept in control variables, because every analysis opens a new
 * plot and hides the vectors of the last one.
 op
-let value = -i(vcell) + i(vrefp) + i(vrefap)
+let cell = @m.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+let reference = @m.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+let value = cell - reference
 set sep_p = $&value
 alterparam r_cell = 5k
 reset
 op
-let value = -i(vrefp) - i(vrefap) + i(vcell)
+let cell = @m.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
+let reference = @m.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
+let value = reference - cell
 set sep_ap = $&value
 set separation = $sep_p
 if $sep_ap lt $sep_p
@@ -94,43 +93,46 @@ if $sep_ap lt $sep_p
 end
 if $separation le 0
   echo "ERROR: no separation in this sample"
+  quit 1
 end
 
 * ----------------------------------------------------------------------------
 * Trip current by bisection, junction at mid-point
 * ----------------------------------------------------------------------------
 * Injected current lowers the current that the sense amplifier sees on rl,
-* so the low end reads P (dout 0) and the high end reads AP (dout 1).
+* so the low end reads P (dout 0) and the high end reads AP (dout 1). The
+* bracket is centred on the difference of the two diode currents, and it is
+* wide enough to hold the latch and switch offsets too. The decision is read
+* from the latch nodes, which split well before dout settles.
 alterparam r_cell = 3.75k
 reset
-set low = -12e-6
-set high = 12e-6
+op
+let centre = @m.xcore.xsense.xmd1.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xcore.xsense.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]
+let low = centre - 6.4u
+let high = centre + 6.4u
+set low = $&low
+set high = $&high
+set start_low = $low
+set start_high = $high
+save v(xcore.xsense.out_cell) v(xcore.xsense.out_ref)
 
-alter iinject dc = $low
-tran 10p 1.8n
-let last = length(time) - 1
-let decision = v(dout)[last] gt v(vdd)[0] / 2
-set at_low = $&decision
-alter iinject dc = $high
-tran 10p 1.8n
-let last = length(time) - 1
-let decision = v(dout)[last] gt v(vdd)[0] / 2
-set at_high = $&decision
-if $at_low gt 0 or $at_high lt 1
-  echo "ERROR: the decision does not flip across the search range"
-end
-
-repeat 11
+repeat 8
   let middle = ($low + $high) / 2
   set middle = $&middle
   alter iinject dc = $middle
-  tran 10p 1.8n
+  tran 50p 1.6n
   let last = length(time) - 1
-  if v(dout)[last] gt v(vdd)[0] / 2
+  let split = v(xcore.xsense.out_ref)[last] - v(xcore.xsense.out_cell)[last]
+  if split gt 0
     set high = $middle
   else
     set low = $middle
   end
+end
+
+if $low eq $start_low or $high eq $start_high
+  echo "ERROR: the trip current lies outside the search range"
+  quit 1
 end
 
 let trip = ($low + $high) / 2

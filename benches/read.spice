@@ -14,14 +14,14 @@ JEWRA read: first read after read-mode entry and back-to-back reads
 .param ref_ap_state = 1
 
 .include $ROOT/benches/macro_harness.spice
-.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_read.vvp"]
+.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_read.vvp"]
 
 .control
 save v(vdd) v(wl_on0) v(wl_on1) v(hs_done) v(hs_ok0) v(hs_ok1) v(hs_ok2) v(hs_ok3)
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 stop when v(hs_done) > 0.9
-tran 20p 220n
+tran 50p 220n
 
 let half = v(vdd)[0] / 2
 let worst = 0

@@ -66,14 +66,10 @@ Cwlap wlap 0 0.45p
 * ----------------------------------------------------------------------------
 * Junctions and read core
 * ----------------------------------------------------------------------------
-Vj0  bl b0  0
-Vj1  bl b1  0
-Vjp  bl bp  0
-Vjap bl bap 0
-xj0  b0  x0  mtj rp=2.5k rap=5k state0=0
-xj1  b1  x1  mtj rp=2.5k rap=5k state0=1
-xjp  bp  xp  mtj rp=2.5k rap=5k state0=0
-xjap bap xap mtj rp=2.5k rap=5k state0=1
+xj0  bl x0  mtj rp=2.5k rap=5k state0=0
+xj1  bl x1  mtj rp=2.5k rap=5k state0=1
+xjp  bl xp  mtj rp=2.5k rap=5k state0=0
+xjap bl xap mtj rp=2.5k rap=5k state0=1
 
 xcore rl rlr x0 x1 xp xap sl wl0 wl1 wlp wlap rsl0 rsl1 rslp rslap rd se dout vdd 0 read_core
 Crl  rl  0 60f
@@ -82,8 +78,8 @@ xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) i(vj0) i(vj1) i(vjp) i(vjap)
-tran 10p 30n
+save v(vdd) v(xj0.current) v(xj1.current) v(xjp.current) v(xjap.current)
+tran 50p 30n
 
 * ----------------------------------------------------------------------------
 * Currents just before each sense enable
@@ -94,12 +90,12 @@ let i_ref_p1 = -1
 let i_ref_ap1 = -1
 let i_ref_p0 = -1
 let i_ref_ap0 = -1
-meas tran i_ap      find i(vj1)  at=16.9n
-meas tran i_ref_p1  find i(vjp)  at=16.9n
-meas tran i_ref_ap1 find i(vjap) at=16.9n
-meas tran i_p       find i(vj0)  at=26.9n
-meas tran i_ref_p0  find i(vjp)  at=26.9n
-meas tran i_ref_ap0 find i(vjap) at=26.9n
+meas tran i_ap      find v(xj1.current)  at=16.9n
+meas tran i_ref_p1  find v(xjp.current)  at=16.9n
+meas tran i_ref_ap1 find v(xjap.current) at=16.9n
+meas tran i_p       find v(xj0.current)  at=26.9n
+meas tran i_ref_p0  find v(xjp.current)  at=26.9n
+meas tran i_ref_ap0 find v(xjap.current) at=26.9n
 
 * ----------------------------------------------------------------------------
 * Largest current and largest deviation from I_rd

@@ -3,14 +3,24 @@
 * Sequencer co-simulation with kit output buffers
 * ============================================================================
 
-.subckt jewra_logic clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2
+.subckt jewra_logic_io clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2
 + din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready
 + valid wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9
 + wl_on10 wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0
 + rsl_on1 rsl_on2 rsl_on3 rsl_on4 rsl_on5 rsl_on6 rsl_on7 rsl_on8 rsl_on9
 + rsl_on10 rsl_on11 rsl_on12 rsl_on13 rsl_on14 rsl_on15 rsl_on16 rsl_on17 rd
 + wr se wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
-+ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd vss
++ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd vss d_clk d_rst_n d_req
++ d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1 d_din2 d_din3 d_din4
++ d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11 d_din12 d_din13 d_din14
++ d_din15 q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2 q_wl_on3 q_wl_on4
++ q_wl_on5 q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10 q_wl_on11 q_wl_on12
++ q_wl_on13 q_wl_on14 q_wl_on15 q_wl_on16 q_wl_on17 q_rsl_on0 q_rsl_on1
++ q_rsl_on2 q_rsl_on3 q_rsl_on4 q_rsl_on5 q_rsl_on6 q_rsl_on7 q_rsl_on8
++ q_rsl_on9 q_rsl_on10 q_rsl_on11 q_rsl_on12 q_rsl_on13 q_rsl_on14 q_rsl_on15
++ q_rsl_on16 q_rsl_on17 q_rd q_wr q_se q_wdata0 q_wdata1 q_wdata2 q_wdata3
++ q_wdata4 q_wdata5 q_wdata6 q_wdata7 q_wdata8 q_wdata9 q_wdata10 q_wdata11
++ q_wdata12 q_wdata13 q_wdata14 q_wdata15
 
 * ----------------------------------------------------------------------------
 * Input bridges
@@ -26,27 +36,6 @@ ainputs [ clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4
 * reach Icarus as two rising clock edges.
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=20p fall_delay=20p
-
-* ----------------------------------------------------------------------------
-* Sequencer in Icarus
-* ----------------------------------------------------------------------------
-* The bit order of both vectors is given in rtl/jewra_ctrl_cosim.sv.
-asequencer [ d_clk d_rst_n d_req d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0
-+ d_din1 d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10
-+ d_din11 d_din12 d_din13 d_din14 d_din15 ]
-+ [ q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2 q_wl_on3 q_wl_on4 q_wl_on5
-+ q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10 q_wl_on11 q_wl_on12 q_wl_on13
-+ q_wl_on14 q_wl_on15 q_wl_on16 q_wl_on17 q_rsl_on0 q_rsl_on1 q_rsl_on2
-+ q_rsl_on3 q_rsl_on4 q_rsl_on5 q_rsl_on6 q_rsl_on7 q_rsl_on8 q_rsl_on9
-+ q_rsl_on10 q_rsl_on11 q_rsl_on12 q_rsl_on13 q_rsl_on14 q_rsl_on15 q_rsl_on16
-+ q_rsl_on17 q_rd q_wr q_se q_wdata0 q_wdata1 q_wdata2 q_wdata3 q_wdata4
-+ q_wdata5 q_wdata6 q_wdata7 q_wdata8 q_wdata9 q_wdata10 q_wdata11 q_wdata12
-+ q_wdata13 q_wdata14 q_wdata15 ]
-+ null sequencer
-
-* delay stands for the clock-to-output time of a kit flip-flop (dfrtp)
-.model sequencer d_cosim simulation="ivlng" delay=350p
-+ sim_args=["$ROOT/build/rtl/jewra_ctrl_cosim.vvp"]
 
 * ----------------------------------------------------------------------------
 * Output bridges
@@ -137,4 +126,56 @@ xbuf_wdata13  a_wdata13  vss vss vdd vdd wdata13  sky130_fd_sc_hd__buf_2
 xbuf_wdata14  a_wdata14  vss vss vdd vdd wdata14  sky130_fd_sc_hd__buf_2
 xbuf_wdata15  a_wdata15  vss vss vdd vdd wdata15  sky130_fd_sc_hd__buf_2
 
+.ends jewra_logic_io
+
+* ----------------------------------------------------------------------------
+* Sequencer in Icarus
+* ----------------------------------------------------------------------------
+* The bridges and buffers above are a subcircuit of their own, so that a
+* bench can run the sequencer and its host in one Icarus process. Icarus
+* runs once a process, so a second d_cosim instance would stay idle.
+.subckt jewra_logic clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2
++ din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready
++ valid wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9
++ wl_on10 wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0
++ rsl_on1 rsl_on2 rsl_on3 rsl_on4 rsl_on5 rsl_on6 rsl_on7 rsl_on8 rsl_on9
++ rsl_on10 rsl_on11 rsl_on12 rsl_on13 rsl_on14 rsl_on15 rsl_on16 rsl_on17 rd
++ wr se wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
++ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd vss
+xio clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
++ din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready valid wl_on0
++ wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9 wl_on10
++ wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0 rsl_on1
++ rsl_on2 rsl_on3 rsl_on4 rsl_on5 rsl_on6 rsl_on7 rsl_on8 rsl_on9 rsl_on10
++ rsl_on11 rsl_on12 rsl_on13 rsl_on14 rsl_on15 rsl_on16 rsl_on17 rd wr se
++ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
++ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd vss d_clk d_rst_n d_req
++ d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1 d_din2 d_din3 d_din4
++ d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11 d_din12 d_din13 d_din14
++ d_din15 q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2 q_wl_on3 q_wl_on4
++ q_wl_on5 q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10 q_wl_on11 q_wl_on12
++ q_wl_on13 q_wl_on14 q_wl_on15 q_wl_on16 q_wl_on17 q_rsl_on0 q_rsl_on1
++ q_rsl_on2 q_rsl_on3 q_rsl_on4 q_rsl_on5 q_rsl_on6 q_rsl_on7 q_rsl_on8
++ q_rsl_on9 q_rsl_on10 q_rsl_on11 q_rsl_on12 q_rsl_on13 q_rsl_on14 q_rsl_on15
++ q_rsl_on16 q_rsl_on17 q_rd q_wr q_se q_wdata0 q_wdata1 q_wdata2 q_wdata3
++ q_wdata4 q_wdata5 q_wdata6 q_wdata7 q_wdata8 q_wdata9 q_wdata10 q_wdata11
++ q_wdata12 q_wdata13 q_wdata14 q_wdata15 jewra_logic_io
+
+* The bit order of both vectors is given in rtl/jewra_ctrl_cosim.sv.
+asequencer [ d_clk d_rst_n d_req d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0
++ d_din1 d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10
++ d_din11 d_din12 d_din13 d_din14 d_din15 ]
++ [ q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2 q_wl_on3 q_wl_on4 q_wl_on5
++ q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10 q_wl_on11 q_wl_on12 q_wl_on13
++ q_wl_on14 q_wl_on15 q_wl_on16 q_wl_on17 q_rsl_on0 q_rsl_on1 q_rsl_on2
++ q_rsl_on3 q_rsl_on4 q_rsl_on5 q_rsl_on6 q_rsl_on7 q_rsl_on8 q_rsl_on9
++ q_rsl_on10 q_rsl_on11 q_rsl_on12 q_rsl_on13 q_rsl_on14 q_rsl_on15 q_rsl_on16
++ q_rsl_on17 q_rd q_wr q_se q_wdata0 q_wdata1 q_wdata2 q_wdata3 q_wdata4
++ q_wdata5 q_wdata6 q_wdata7 q_wdata8 q_wdata9 q_wdata10 q_wdata11 q_wdata12
++ q_wdata13 q_wdata14 q_wdata15 ]
++ null sequencer
+
+* delay stands for the clock-to-output time of a kit flip-flop (dfrtp)
+.model sequencer d_cosim simulation="ivlng" delay=350p
++ sim_args=["$ROOT/build/rtl/jewra_ctrl_cosim.vvp"]
 .ends jewra_logic
