@@ -17,23 +17,15 @@ JEWRA func_typ: checkerboard and inverse in all 16 words from reset
 .model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_func_16.vvp"]
 
 .control
-save v(hs_done) v(hs_ok0) v(hs_ok1) v(hs_ok2) v(hs_ok3) v(hs_ok4)
-+ v(hs_ok5) v(hs_ok6) v(hs_ok7) v(hs_ok8) v(hs_ok9)
+* The host prints bits_ok when its last read is counted, and raises done.
+save v(hs_done)
 stop when v(hs_done) > 0.9
 tran 100p 1100n
 
-* bits read back, from the host's count
 let last = length(time) - 1
-let half = 0.5
-let bits = (v(hs_ok0)[last] gt half) + 2 * (v(hs_ok1)[last] gt half)
-let bits = bits + 4 * (v(hs_ok2)[last] gt half) + 8 * (v(hs_ok3)[last] gt half)
-let bits = bits + 16 * (v(hs_ok4)[last] gt half) + 32 * (v(hs_ok5)[last] gt half)
-let bits = bits + 64 * (v(hs_ok6)[last] gt half) + 128 * (v(hs_ok7)[last] gt half)
-let bits = bits + 256 * (v(hs_ok8)[last] gt half) + 512 * (v(hs_ok9)[last] gt half)
-let finished = v(hs_done)[last] gt half
+let finished = v(hs_done)[last] gt 0.5
 let end_ns = time[last] * 1e9
 echo "finished = $&finished"
 echo "end_ns = $&end_ns"
-echo "bits_ok = $&bits"
 .endc
 .end

@@ -72,7 +72,9 @@ module host_func #(
         checked = 0;
     end
 
-    // Requests move on the falling edge, half a cycle from the sequencer's edge
+    // Requests move on the falling edge, half a cycle from the sequencer's
+    // edge. Host outputs set on the rising edge, the sequencer's own edge,
+    // did not reach the bench through the d_cosim shim.
     always @(negedge clk) begin
         cycle <= cycle + 1;
         if (phase == RESET && cycle == 4) rst_n <= 1'b1;
@@ -101,11 +103,15 @@ module host_func #(
             DRAIN: if (checked == WORDS * (pass + 1)) begin
                 pass  <= pass + 1;
                 phase <= (pass == 1) ? FINISHED : WRITE;
+
+                // The deck's figure, printed once with the last read counted
+                if (pass == 1) $display("bits_ok = %0d", bits_ok);
             end
             default: ;
         endcase
 
         if (valid && checked < WORDS * (pass + 1)) begin
+            $display("host: read %0d gave %h, expected %h", checked, dout, expected[checked % WORDS]);
             bits_ok <= bits_ok + 10'(matching(dout, expected[checked % WORDS]));
             checked <= checked + 1;
         end

@@ -80,11 +80,15 @@ module host_read (
                 issued <= issued + 1;
                 if (issued == BURST) phase <= DRAIN;
             end
-            DRAIN: if (checked == BURST + 1) phase <= FINISHED;
+            DRAIN: if (checked == BURST + 1) begin
+                phase <= FINISHED;
+                $display("reads_ok = %0d", reads_ok);
+            end
             default: ;
         endcase
 
         if (valid && checked <= BURST) begin
+            $display("host: read %0d gave %h, expected %h", checked, dout, word_of(checked));
             if (dout === word_of(checked)) reads_ok <= reads_ok + 4'd1;
             checked <= checked + 1;
         end

@@ -60,24 +60,24 @@ xjewra vdd vddh 0 vb ird wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6
 + sap={ref_ap_state}
 
 * ----------------------------------------------------------------------------
-* Output loads, one kit buffer each
+* Output loads, one kit gate each
 * ----------------------------------------------------------------------------
-xload0  dout0  0 0 vdd vdd dq0  sky130_fd_sc_hd__buf_2
-xload1  dout1  0 0 vdd vdd dq1  sky130_fd_sc_hd__buf_2
-xload2  dout2  0 0 vdd vdd dq2  sky130_fd_sc_hd__buf_2
-xload3  dout3  0 0 vdd vdd dq3  sky130_fd_sc_hd__buf_2
-xload4  dout4  0 0 vdd vdd dq4  sky130_fd_sc_hd__buf_2
-xload5  dout5  0 0 vdd vdd dq5  sky130_fd_sc_hd__buf_2
-xload6  dout6  0 0 vdd vdd dq6  sky130_fd_sc_hd__buf_2
-xload7  dout7  0 0 vdd vdd dq7  sky130_fd_sc_hd__buf_2
-xload8  dout8  0 0 vdd vdd dq8  sky130_fd_sc_hd__buf_2
-xload9  dout9  0 0 vdd vdd dq9  sky130_fd_sc_hd__buf_2
-xload10 dout10 0 0 vdd vdd dq10 sky130_fd_sc_hd__buf_2
-xload11 dout11 0 0 vdd vdd dq11 sky130_fd_sc_hd__buf_2
-xload12 dout12 0 0 vdd vdd dq12 sky130_fd_sc_hd__buf_2
-xload13 dout13 0 0 vdd vdd dq13 sky130_fd_sc_hd__buf_2
-xload14 dout14 0 0 vdd vdd dq14 sky130_fd_sc_hd__buf_2
-xload15 dout15 0 0 vdd vdd dq15 sky130_fd_sc_hd__buf_2
+xload0  dout0 0 0 vdd vdd dout_n0  sky130_fd_sc_hd__inv_1
+xload1  dout1 0 0 vdd vdd dout_n1  sky130_fd_sc_hd__inv_1
+xload2  dout2 0 0 vdd vdd dout_n2  sky130_fd_sc_hd__inv_1
+xload3  dout3 0 0 vdd vdd dout_n3  sky130_fd_sc_hd__inv_1
+xload4  dout4 0 0 vdd vdd dout_n4  sky130_fd_sc_hd__inv_1
+xload5  dout5 0 0 vdd vdd dout_n5  sky130_fd_sc_hd__inv_1
+xload6  dout6 0 0 vdd vdd dout_n6  sky130_fd_sc_hd__inv_1
+xload7  dout7 0 0 vdd vdd dout_n7  sky130_fd_sc_hd__inv_1
+xload8  dout8 0 0 vdd vdd dout_n8  sky130_fd_sc_hd__inv_1
+xload9  dout9 0 0 vdd vdd dout_n9  sky130_fd_sc_hd__inv_1
+xload10 dout10 0 0 vdd vdd dout_n10 sky130_fd_sc_hd__inv_1
+xload11 dout11 0 0 vdd vdd dout_n11 sky130_fd_sc_hd__inv_1
+xload12 dout12 0 0 vdd vdd dout_n12 sky130_fd_sc_hd__inv_1
+xload13 dout13 0 0 vdd vdd dout_n13 sky130_fd_sc_hd__inv_1
+xload14 dout14 0 0 vdd vdd dout_n14 sky130_fd_sc_hd__inv_1
+xload15 dout15 0 0 vdd vdd dout_n15 sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Bench host, through 100 Ohm into the sequencer's inputs
@@ -85,8 +85,8 @@ xload15 dout15 0 0 vdd vdd dq15 sky130_fd_sc_hd__buf_2
 * Icarus runs once in an ngspice process, so the sequencer and the host share
 * the d_cosim instance abench (benches/bench_cosim.sv). They meet only through
 * the analog nets of this bench.
-ahost_in [clk ready valid dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5
-+ dq4 dq3 dq2 dq1 dq0] [hd_clk hd_ready hd_valid hd_dq15 hd_dq14 hd_dq13
+ahost_in [clk ready valid dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5
++ dout4 dout3 dout2 dout1 dout0] [hd_clk hd_ready hd_valid hd_dq15 hd_dq14 hd_dq13
 + hd_dq12 hd_dq11 hd_dq10 hd_dq9 hd_dq8 hd_dq7 hd_dq6 hd_dq5 hd_dq4 hd_dq3
 + hd_dq2 hd_dq1 hd_dq0] host_adc
 abench [d_clk d_rst_n d_req d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1

@@ -17,7 +17,7 @@ JEWRA read: first read after read-mode entry and back-to-back reads
 .model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_read.vvp"]
 
 .control
-save v(vdd) v(wl_on0) v(wl_on1) v(hs_done) v(hs_ok0) v(hs_ok1) v(hs_ok2) v(hs_ok3)
+save v(vdd) v(wl_on0) v(wl_on1) v(hs_done)
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 stop when v(hs_done) > 0.9
@@ -58,12 +58,8 @@ foreach count 2 3 4 5
   end
 end
 
-let last = length(time) - 1
-let reads = (v(hs_ok0)[last] gt 0.5) + 2 * (v(hs_ok1)[last] gt 0.5)
-let reads = reads + 4 * (v(hs_ok2)[last] gt 0.5) + 8 * (v(hs_ok3)[last] gt 0.5)
 let access_ns = worst * 1e9
 let first_ns = first * 1e9
-echo "reads_ok = $&reads"
 echo "first_access_ns = $&first_ns"
 echo "access_ns = $&access_ns"
 .endc

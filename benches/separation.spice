@@ -60,22 +60,22 @@ xjewra vdd vddh 0 vb ird access low low low low low low low low low low low
 + s14={other_state} s15={other_state} sp=0 sap=1
 
 * output loads
-xload0  dout0  0 0 vdd vdd dq0  sky130_fd_sc_hd__buf_2
-xload1  dout1  0 0 vdd vdd dq1  sky130_fd_sc_hd__buf_2
-xload2  dout2  0 0 vdd vdd dq2  sky130_fd_sc_hd__buf_2
-xload3  dout3  0 0 vdd vdd dq3  sky130_fd_sc_hd__buf_2
-xload4  dout4  0 0 vdd vdd dq4  sky130_fd_sc_hd__buf_2
-xload5  dout5  0 0 vdd vdd dq5  sky130_fd_sc_hd__buf_2
-xload6  dout6  0 0 vdd vdd dq6  sky130_fd_sc_hd__buf_2
-xload7  dout7  0 0 vdd vdd dq7  sky130_fd_sc_hd__buf_2
-xload8  dout8  0 0 vdd vdd dq8  sky130_fd_sc_hd__buf_2
-xload9  dout9  0 0 vdd vdd dq9  sky130_fd_sc_hd__buf_2
-xload10 dout10 0 0 vdd vdd dq10 sky130_fd_sc_hd__buf_2
-xload11 dout11 0 0 vdd vdd dq11 sky130_fd_sc_hd__buf_2
-xload12 dout12 0 0 vdd vdd dq12 sky130_fd_sc_hd__buf_2
-xload13 dout13 0 0 vdd vdd dq13 sky130_fd_sc_hd__buf_2
-xload14 dout14 0 0 vdd vdd dq14 sky130_fd_sc_hd__buf_2
-xload15 dout15 0 0 vdd vdd dq15 sky130_fd_sc_hd__buf_2
+xload0  dout0 0 0 vdd vdd dout_n0  sky130_fd_sc_hd__inv_1
+xload1  dout1 0 0 vdd vdd dout_n1  sky130_fd_sc_hd__inv_1
+xload2  dout2 0 0 vdd vdd dout_n2  sky130_fd_sc_hd__inv_1
+xload3  dout3 0 0 vdd vdd dout_n3  sky130_fd_sc_hd__inv_1
+xload4  dout4 0 0 vdd vdd dout_n4  sky130_fd_sc_hd__inv_1
+xload5  dout5 0 0 vdd vdd dout_n5  sky130_fd_sc_hd__inv_1
+xload6  dout6 0 0 vdd vdd dout_n6  sky130_fd_sc_hd__inv_1
+xload7  dout7 0 0 vdd vdd dout_n7  sky130_fd_sc_hd__inv_1
+xload8  dout8 0 0 vdd vdd dout_n8  sky130_fd_sc_hd__inv_1
+xload9  dout9 0 0 vdd vdd dout_n9  sky130_fd_sc_hd__inv_1
+xload10 dout10 0 0 vdd vdd dout_n10 sky130_fd_sc_hd__inv_1
+xload11 dout11 0 0 vdd vdd dout_n11 sky130_fd_sc_hd__inv_1
+xload12 dout12 0 0 vdd vdd dout_n12 sky130_fd_sc_hd__inv_1
+xload13 dout13 0 0 vdd vdd dout_n13 sky130_fd_sc_hd__inv_1
+xload14 dout14 0 0 vdd vdd dout_n14 sky130_fd_sc_hd__inv_1
+xload15 dout15 0 0 vdd vdd dout_n15 sky130_fd_sc_hd__inv_1
 
 .control
 let worst = 1

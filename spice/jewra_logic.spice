@@ -68,63 +68,63 @@ aoutputs [ q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2 q_wl_on3 q_wl_on4
 * se    16 sense amplifiers
 * wr    16 write drivers
 * other one row driver, one write driver or the host
-xbuf_ready    a_ready    vss vss vdd vdd ready    sky130_fd_sc_hd__buf_2
-xbuf_valid    a_valid    vss vss vdd vdd valid    sky130_fd_sc_hd__buf_2
-xbuf_wl_on0   a_wl_on0   vss vss vdd vdd wl_on0   sky130_fd_sc_hd__buf_2
-xbuf_wl_on1   a_wl_on1   vss vss vdd vdd wl_on1   sky130_fd_sc_hd__buf_2
-xbuf_wl_on2   a_wl_on2   vss vss vdd vdd wl_on2   sky130_fd_sc_hd__buf_2
-xbuf_wl_on3   a_wl_on3   vss vss vdd vdd wl_on3   sky130_fd_sc_hd__buf_2
-xbuf_wl_on4   a_wl_on4   vss vss vdd vdd wl_on4   sky130_fd_sc_hd__buf_2
-xbuf_wl_on5   a_wl_on5   vss vss vdd vdd wl_on5   sky130_fd_sc_hd__buf_2
-xbuf_wl_on6   a_wl_on6   vss vss vdd vdd wl_on6   sky130_fd_sc_hd__buf_2
-xbuf_wl_on7   a_wl_on7   vss vss vdd vdd wl_on7   sky130_fd_sc_hd__buf_2
-xbuf_wl_on8   a_wl_on8   vss vss vdd vdd wl_on8   sky130_fd_sc_hd__buf_2
-xbuf_wl_on9   a_wl_on9   vss vss vdd vdd wl_on9   sky130_fd_sc_hd__buf_2
-xbuf_wl_on10  a_wl_on10  vss vss vdd vdd wl_on10  sky130_fd_sc_hd__buf_2
-xbuf_wl_on11  a_wl_on11  vss vss vdd vdd wl_on11  sky130_fd_sc_hd__buf_2
-xbuf_wl_on12  a_wl_on12  vss vss vdd vdd wl_on12  sky130_fd_sc_hd__buf_2
-xbuf_wl_on13  a_wl_on13  vss vss vdd vdd wl_on13  sky130_fd_sc_hd__buf_2
-xbuf_wl_on14  a_wl_on14  vss vss vdd vdd wl_on14  sky130_fd_sc_hd__buf_2
-xbuf_wl_on15  a_wl_on15  vss vss vdd vdd wl_on15  sky130_fd_sc_hd__buf_2
-xbuf_wl_on16  a_wl_on16  vss vss vdd vdd wl_on16  sky130_fd_sc_hd__buf_2
-xbuf_wl_on17  a_wl_on17  vss vss vdd vdd wl_on17  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on0  a_rsl_on0  vss vss vdd vdd rsl_on0  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on1  a_rsl_on1  vss vss vdd vdd rsl_on1  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on2  a_rsl_on2  vss vss vdd vdd rsl_on2  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on3  a_rsl_on3  vss vss vdd vdd rsl_on3  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on4  a_rsl_on4  vss vss vdd vdd rsl_on4  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on5  a_rsl_on5  vss vss vdd vdd rsl_on5  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on6  a_rsl_on6  vss vss vdd vdd rsl_on6  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on7  a_rsl_on7  vss vss vdd vdd rsl_on7  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on8  a_rsl_on8  vss vss vdd vdd rsl_on8  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on9  a_rsl_on9  vss vss vdd vdd rsl_on9  sky130_fd_sc_hd__buf_2
-xbuf_rsl_on10 a_rsl_on10 vss vss vdd vdd rsl_on10 sky130_fd_sc_hd__buf_2
-xbuf_rsl_on11 a_rsl_on11 vss vss vdd vdd rsl_on11 sky130_fd_sc_hd__buf_2
-xbuf_rsl_on12 a_rsl_on12 vss vss vdd vdd rsl_on12 sky130_fd_sc_hd__buf_2
-xbuf_rsl_on13 a_rsl_on13 vss vss vdd vdd rsl_on13 sky130_fd_sc_hd__buf_2
-xbuf_rsl_on14 a_rsl_on14 vss vss vdd vdd rsl_on14 sky130_fd_sc_hd__buf_2
-xbuf_rsl_on15 a_rsl_on15 vss vss vdd vdd rsl_on15 sky130_fd_sc_hd__buf_2
-xbuf_rsl_on16 a_rsl_on16 vss vss vdd vdd rsl_on16 sky130_fd_sc_hd__buf_2
-xbuf_rsl_on17 a_rsl_on17 vss vss vdd vdd rsl_on17 sky130_fd_sc_hd__buf_2
+xbuf_ready    a_ready    vss vss vdd vdd ready    sky130_fd_sc_hd__buf_1
+xbuf_valid    a_valid    vss vss vdd vdd valid    sky130_fd_sc_hd__buf_1
+xbuf_wl_on0   a_wl_on0   vss vss vdd vdd wl_on0   sky130_fd_sc_hd__buf_1
+xbuf_wl_on1   a_wl_on1   vss vss vdd vdd wl_on1   sky130_fd_sc_hd__buf_1
+xbuf_wl_on2   a_wl_on2   vss vss vdd vdd wl_on2   sky130_fd_sc_hd__buf_1
+xbuf_wl_on3   a_wl_on3   vss vss vdd vdd wl_on3   sky130_fd_sc_hd__buf_1
+xbuf_wl_on4   a_wl_on4   vss vss vdd vdd wl_on4   sky130_fd_sc_hd__buf_1
+xbuf_wl_on5   a_wl_on5   vss vss vdd vdd wl_on5   sky130_fd_sc_hd__buf_1
+xbuf_wl_on6   a_wl_on6   vss vss vdd vdd wl_on6   sky130_fd_sc_hd__buf_1
+xbuf_wl_on7   a_wl_on7   vss vss vdd vdd wl_on7   sky130_fd_sc_hd__buf_1
+xbuf_wl_on8   a_wl_on8   vss vss vdd vdd wl_on8   sky130_fd_sc_hd__buf_1
+xbuf_wl_on9   a_wl_on9   vss vss vdd vdd wl_on9   sky130_fd_sc_hd__buf_1
+xbuf_wl_on10  a_wl_on10  vss vss vdd vdd wl_on10  sky130_fd_sc_hd__buf_1
+xbuf_wl_on11  a_wl_on11  vss vss vdd vdd wl_on11  sky130_fd_sc_hd__buf_1
+xbuf_wl_on12  a_wl_on12  vss vss vdd vdd wl_on12  sky130_fd_sc_hd__buf_1
+xbuf_wl_on13  a_wl_on13  vss vss vdd vdd wl_on13  sky130_fd_sc_hd__buf_1
+xbuf_wl_on14  a_wl_on14  vss vss vdd vdd wl_on14  sky130_fd_sc_hd__buf_1
+xbuf_wl_on15  a_wl_on15  vss vss vdd vdd wl_on15  sky130_fd_sc_hd__buf_1
+xbuf_wl_on16  a_wl_on16  vss vss vdd vdd wl_on16  sky130_fd_sc_hd__buf_1
+xbuf_wl_on17  a_wl_on17  vss vss vdd vdd wl_on17  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on0  a_rsl_on0  vss vss vdd vdd rsl_on0  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on1  a_rsl_on1  vss vss vdd vdd rsl_on1  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on2  a_rsl_on2  vss vss vdd vdd rsl_on2  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on3  a_rsl_on3  vss vss vdd vdd rsl_on3  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on4  a_rsl_on4  vss vss vdd vdd rsl_on4  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on5  a_rsl_on5  vss vss vdd vdd rsl_on5  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on6  a_rsl_on6  vss vss vdd vdd rsl_on6  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on7  a_rsl_on7  vss vss vdd vdd rsl_on7  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on8  a_rsl_on8  vss vss vdd vdd rsl_on8  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on9  a_rsl_on9  vss vss vdd vdd rsl_on9  sky130_fd_sc_hd__buf_1
+xbuf_rsl_on10 a_rsl_on10 vss vss vdd vdd rsl_on10 sky130_fd_sc_hd__buf_1
+xbuf_rsl_on11 a_rsl_on11 vss vss vdd vdd rsl_on11 sky130_fd_sc_hd__buf_1
+xbuf_rsl_on12 a_rsl_on12 vss vss vdd vdd rsl_on12 sky130_fd_sc_hd__buf_1
+xbuf_rsl_on13 a_rsl_on13 vss vss vdd vdd rsl_on13 sky130_fd_sc_hd__buf_1
+xbuf_rsl_on14 a_rsl_on14 vss vss vdd vdd rsl_on14 sky130_fd_sc_hd__buf_1
+xbuf_rsl_on15 a_rsl_on15 vss vss vdd vdd rsl_on15 sky130_fd_sc_hd__buf_1
+xbuf_rsl_on16 a_rsl_on16 vss vss vdd vdd rsl_on16 sky130_fd_sc_hd__buf_1
+xbuf_rsl_on17 a_rsl_on17 vss vss vdd vdd rsl_on17 sky130_fd_sc_hd__buf_1
 xbuf_rd       a_rd       vss vss vdd vdd rd       sky130_fd_sc_hd__buf_16
 xbuf_wr       a_wr       vss vss vdd vdd wr       sky130_fd_sc_hd__buf_8
 xbuf_se       a_se       vss vss vdd vdd se       sky130_fd_sc_hd__buf_12
-xbuf_wdata0   a_wdata0   vss vss vdd vdd wdata0   sky130_fd_sc_hd__buf_2
-xbuf_wdata1   a_wdata1   vss vss vdd vdd wdata1   sky130_fd_sc_hd__buf_2
-xbuf_wdata2   a_wdata2   vss vss vdd vdd wdata2   sky130_fd_sc_hd__buf_2
-xbuf_wdata3   a_wdata3   vss vss vdd vdd wdata3   sky130_fd_sc_hd__buf_2
-xbuf_wdata4   a_wdata4   vss vss vdd vdd wdata4   sky130_fd_sc_hd__buf_2
-xbuf_wdata5   a_wdata5   vss vss vdd vdd wdata5   sky130_fd_sc_hd__buf_2
-xbuf_wdata6   a_wdata6   vss vss vdd vdd wdata6   sky130_fd_sc_hd__buf_2
-xbuf_wdata7   a_wdata7   vss vss vdd vdd wdata7   sky130_fd_sc_hd__buf_2
-xbuf_wdata8   a_wdata8   vss vss vdd vdd wdata8   sky130_fd_sc_hd__buf_2
-xbuf_wdata9   a_wdata9   vss vss vdd vdd wdata9   sky130_fd_sc_hd__buf_2
-xbuf_wdata10  a_wdata10  vss vss vdd vdd wdata10  sky130_fd_sc_hd__buf_2
-xbuf_wdata11  a_wdata11  vss vss vdd vdd wdata11  sky130_fd_sc_hd__buf_2
-xbuf_wdata12  a_wdata12  vss vss vdd vdd wdata12  sky130_fd_sc_hd__buf_2
-xbuf_wdata13  a_wdata13  vss vss vdd vdd wdata13  sky130_fd_sc_hd__buf_2
-xbuf_wdata14  a_wdata14  vss vss vdd vdd wdata14  sky130_fd_sc_hd__buf_2
-xbuf_wdata15  a_wdata15  vss vss vdd vdd wdata15  sky130_fd_sc_hd__buf_2
+xbuf_wdata0   a_wdata0   vss vss vdd vdd wdata0   sky130_fd_sc_hd__buf_1
+xbuf_wdata1   a_wdata1   vss vss vdd vdd wdata1   sky130_fd_sc_hd__buf_1
+xbuf_wdata2   a_wdata2   vss vss vdd vdd wdata2   sky130_fd_sc_hd__buf_1
+xbuf_wdata3   a_wdata3   vss vss vdd vdd wdata3   sky130_fd_sc_hd__buf_1
+xbuf_wdata4   a_wdata4   vss vss vdd vdd wdata4   sky130_fd_sc_hd__buf_1
+xbuf_wdata5   a_wdata5   vss vss vdd vdd wdata5   sky130_fd_sc_hd__buf_1
+xbuf_wdata6   a_wdata6   vss vss vdd vdd wdata6   sky130_fd_sc_hd__buf_1
+xbuf_wdata7   a_wdata7   vss vss vdd vdd wdata7   sky130_fd_sc_hd__buf_1
+xbuf_wdata8   a_wdata8   vss vss vdd vdd wdata8   sky130_fd_sc_hd__buf_1
+xbuf_wdata9   a_wdata9   vss vss vdd vdd wdata9   sky130_fd_sc_hd__buf_1
+xbuf_wdata10  a_wdata10  vss vss vdd vdd wdata10  sky130_fd_sc_hd__buf_1
+xbuf_wdata11  a_wdata11  vss vss vdd vdd wdata11  sky130_fd_sc_hd__buf_1
+xbuf_wdata12  a_wdata12  vss vss vdd vdd wdata12  sky130_fd_sc_hd__buf_1
+xbuf_wdata13  a_wdata13  vss vss vdd vdd wdata13  sky130_fd_sc_hd__buf_1
+xbuf_wdata14  a_wdata14  vss vss vdd vdd wdata14  sky130_fd_sc_hd__buf_1
+xbuf_wdata15  a_wdata15  vss vss vdd vdd wdata15  sky130_fd_sc_hd__buf_1
 
 .ends jewra_logic_io
 
