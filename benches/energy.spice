@@ -12,7 +12,7 @@ JEWRA energy: one 16-bit read in a burst, every supply and V_b
 .param ref_ap_state = 1
 
 .include $ROOT/benches/macro_harness.spice
-.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_read.vvp"]
+.model host_model d_cosim simulation="ivlng" delay=350p sim_args=["$ROOT/build/rtl/bench_read.vvp"]
 
 .control
 save v(vdd) v(vddh) v(vb_source) i(vdd) i(vddh) i(vvb) v(wl_on0) v(hs_done)

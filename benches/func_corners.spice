@@ -14,7 +14,7 @@ JEWRA func_corners: checkerboard and inverse in four words from reset
 .param ref_ap_state = 0
 
 .include $ROOT/benches/macro_harness.spice
-.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_func_4.vvp"]
+.model host_model d_cosim simulation="ivlng" delay=350p sim_args=["$ROOT/build/rtl/bench_func_4.vvp"]
 
 .control
 * The host prints bits_ok when its last read is counted, and raises done.

@@ -102,21 +102,22 @@ end
 * Injected current lowers the current that the sense amplifier sees on rl,
 * so the low end reads P (dout 0) and the high end reads AP (dout 1). The
 * bracket is centred on the difference of the two diode currents, and it is
-* wide enough to hold the latch and switch offsets too. The decision is read
+* wide enough to hold the latch and switch offsets too: +-12.8 uA, about
+* seven sigma of the trip current, halved nine times to 0.05 uA. The decision is read
 * from the latch nodes, which split well before dout settles.
 alterparam r_cell = 3.75k
 reset
 op
 let centre = @m.xcore.xsense.xmd1.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xcore.xsense.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]
-let low = centre - 6.4u
-let high = centre + 6.4u
+let low = centre - 12.8u
+let high = centre + 12.8u
 set low = $&low
 set high = $&high
 set start_low = $low
 set start_high = $high
 save v(xcore.xsense.out_cell) v(xcore.xsense.out_ref)
 
-repeat 8
+repeat 9
   let middle = ($low + $high) / 2
   set middle = $&middle
   alter iinject dc = $middle

@@ -14,7 +14,7 @@ JEWRA read: first read after read-mode entry and back-to-back reads
 .param ref_ap_state = 1
 
 .include $ROOT/benches/macro_harness.spice
-.model host_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_read.vvp"]
+.model host_model d_cosim simulation="ivlng" delay=350p sim_args=["$ROOT/build/rtl/bench_read.vvp"]
 
 .control
 save v(vdd) v(wl_on0) v(wl_on1) v(hs_done)

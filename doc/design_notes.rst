@@ -57,7 +57,7 @@ with its cause and the fix that is now in the design.
    The pass device turns off slowly, so the pull-down could draw on the shared
    wlr. The pull-down now waits for the row enable to fall through a delay.
 
-2.4 Access path of the row driver
+2.4 Access path of the row driver (first cut)
    wl_on to wl took 1.0 ns at ss_cold. Driving the read level shifter straight
    from the row enable and widening the pass device to 40 um brought it to
    0.80 ns.
@@ -103,3 +103,51 @@ with its cause and the fix that is now in the design.
    standard cells. At about 8 us per device evaluation, 1 us of transient
    would have taken over an hour. The solver is KLU, and the drivers are
    drawn again as custom gates with a transistor budget.
+
+4.3 Two co-simulations in one process
+   A second d_cosim instance running Icarus stayed idle ("This VVP simulation
+   has already run"), because Icarus runs once in an ngspice process. The
+   bench host and the sequencer share one d_cosim instance and one Icarus
+   run, and meet only through the bench's analog nets.
+
+4.4 Host outputs on the sequencer's edge
+   Host outputs set on the rising clock edge, the sequencer's own edge, did
+   not reach the bench through the d_cosim shim, and the host's request and
+   address stayed put. The host's requests move on the falling edge.
+
+4.5 Host count read through the bridges
+   The host's bit count, read back through ten dac bridges at the end of the
+   run, did not agree with the host's own count. The host prints its figure
+   itself, once, when its last read is counted.
+
+4.6 Offset search bracket
+   Three of 150 mismatch samples had their trip current outside the search
+   bracket of 6.4 uA about the operating-point estimate, so they gave no
+   value. The bracket is 12.8 uA on each side, halved nine times to 0.05 uA.
+
+4.7 Time of the whole-macro benches
+   func_typ had not finished after its 45-minute time-out while seven other
+   runs shared the machine. The time-outs are doubled, and the times are
+   recorded in the README against their budgets.
+
+5. Open failures
+----------------
+
+5.1 nfet_01v8 stress at ff_hot
+   The row is missed at 2.033 V against 1.98 V, a limit equal to VDD, so no
+   thin-oxide node may pass a rail while another terminal of the same device
+   sits at the other one. Input edges kick the write driver's gate nodes
+   sl_dn and bl_dn 52 and 14 mV above VDD, the falling 3.6 V word line pulls
+   sl below ground through M1 while sl_dn is at VDD (1.986 V), and rsl dips
+   2 to 3 mV below ground at the end of every write (1.982 V). Three drawn
+   attempts are recorded: the custom-gate driver (2.033 V), smaller NAND
+   pull-ups (2.009 V), and a separate foot for each line gate (1.990 V), which
+   was rejected because its floating foot put 2.215 V across a device that
+   the bench does not probe. The bench probes the cells and the drivers'
+   output devices but not yet every internal node of the drivers.
+
+5.2 Cell current against I_rd
+   The 2 % rule of the review (R2) holds at tt and ff_hot (1.8 and 1.7 %) but
+   not at ss_cold, sf_cold and fs_hot (2.7 to 4.4 % in a one-column check).
+   The replica's drain sits 60 to 140 mV above the cells' X, and the PMOS
+   mirror's gate moves from 0.58 to 1.27 V over the corners.

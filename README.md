@@ -38,9 +38,49 @@ The diagram shows one of the 16 columns and the blocks that serve all of them.
 The table below is written by `doc/results_table.py` from the `spec/table.md`
 of the last whole sign-off run, and names that run. Figures come from the
 schematic (transistors with estimated wire loads); nothing is extracted yet.
+That run was `.ci/run` on a clean clone, and two of its rows gave no value:
+function_typ was stopped at its 45-minute time-out, and three of 150 offset
+samples found their trip current outside the search bracket. Both were
+changed after it, and their figures come from the separate runs of section 2.1.
 
 <!-- results begin -->
+
+Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-20 20:59 UTC, verdict FAIL.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| checkerboard and inverse written and read back in all 16 words | at least 512 |  | bits |  |  |  | not measured |
+| checkerboard and inverse written and read back in four words | at least 128 | 128 | bits | tt | 128 | 128 | met on the schematic |
+| word-line enable to latched data, extracted core in the array | at most 10 | 6.4046 | ns | fs_hot | 5.8688 | 6.4046 | met on the schematic |
+| cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 5.0202 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 5.0202 | 11.643 | met on the schematic |
+| read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 |  |  |  |  |  | not measured |
+| junction read current, storage and reference cells, both states | at most 40 | 30.501 | uA | ff_hot | 30.501 | 30.501 | met on the schematic |
+| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 59.111 | pJ | tt | 59.111 | 59.111 | met on the schematic |
+| junction current, each direction from its starting state, 3.0 V word line | at least 240 | 276 | uA | ss_cold | 276 | 276 | met on the schematic |
+| largest voltage across any nfet_01v8 terminal pair during writes | at most 1.98 | 2.0328 | V | ff_hot | 2.0328 | 2.0328 | missed on the schematic |
+| model current separation against the transistor read path at the same corner | at most 15 |  | % |  |  |  | not measured |
+| self-checking bench of the logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs not at 0 or 1 after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations of the logic in the stock flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast corners, 400 MHz, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| word-line enable to latched data after extraction, at typical | at most 6 | 6.0844 | ns | tt | 6.0844 | 6.0844 | missed on the schematic (stretch) |
+| log10 of the model bit-error rate | at most -6 |  |  |  |  |  | not measured (stretch) |
+
 <!-- results end -->
+
+### 2.1 Runs after the whole run
+
+The following runs were made on the tree after the whole run, each with
+`signoff sim signoff/jewra.toml BENCH`.
+
+| Bench, corner | Change since the whole run | Figure |
+|---|---|---|
+| func_typ, tt | time-outs doubled (`patience = 2`), sequencer output delay 350 ps | FUNC_TYP_RESULT |
+| offset, ff_hot, 30 samples | trip search bracket widened to 12.8 uA each side | read_offset 0.153 (30 of 30 samples) |
+
+The stress row (nfet_01v8_stress) is missed and stands in `signoff/pending`
+with the model, the flow and the layout, which are not built yet.
 
 ## 3. Use
 
@@ -79,4 +119,23 @@ the SKY130 PDK under `PDK_ROOT` (sky130A). The OpenROAD flow scripts under
 
 ## 6. Run times
 
-RUN_TIMES
+The whole run of section 2 (`.ci/run` on a clean clone, 8 cores shared by
+every run) took 45 min 16 s of wall time and 269 CPU-minutes, and it ended
+when func_typ reached its 45-minute time-out. The times of single runs in it
+are given in the following table, from each run folder's deck and log.
+
+| Run | Time | Budget |
+|---|---|---|
+| func_typ, tt | more than 45 min (stopped) | 25 min, missed |
+| func_corners, each corner | about 24 min | 5 min, missed |
+| read, each corner | about 13 min | 5 min, missed |
+| energy, tt | about 12 min | 5 min, missed |
+| separation, each run | about 2 min | 5 min |
+| write and stress | about 20 s | 5 min |
+| offset, each sample | about 11 s of CPU | 10 s, missed |
+| whole CI | 269 CPU-minutes | 150 core-minutes, missed |
+
+Every whole-macro run holds about 2,600 transistors and 288 junction models,
+and ngspice spends about 8 us on each transistor in each Newton iteration, so
+1 us of the macro takes 40 to 80 minutes on one core. The time-outs are doubled
+(`patience = 2`), so func_typ has 90 minutes.
