@@ -87,7 +87,7 @@ or run that covers it. Run A is `.ci/run` on a clean clone of the tree on
      - The host addresses rows 0 to 15 only, and the sequencer writes the
        reference rows after every reset before raising ready.
      - logic bench, func_typ and func_corners from reset with every
-       reference junction in its wrong state. 128 of 128 bits at all five corners (func_corners, run A), FUNC_TYP_FIGURE.
+       reference junction in its wrong state. 128 of 128 bits at all five corners (func_corners, run A), and 512 of 512 bits in func_typ at tt (`signoff sim` after run A).
    * - R10
      - The write current is weakest at fs_hot (220 to 234 uA).
      - moderate

@@ -76,8 +76,10 @@ The following runs were made on the tree after the whole run, each with
 
 | Bench, corner | Change since the whole run | Figure |
 |---|---|---|
-| func_typ, tt | time-outs doubled (`patience = 2`), sequencer output delay 350 ps | FUNC_TYP_RESULT |
+| func_typ, tt | time-outs doubled (`patience = 2`), sequencer output delay 350 ps | function_typ 512 of 512 bits, in 74 min of wall time, most of it beside the whole run |
 | offset, ff_hot, 30 samples | trip search bracket widened to 12.8 uA each side | read_offset 0.153 (30 of 30 samples) |
+| func_corners, ss_cold | sequencer output delay 350 ps | function_corners 128 of 128 bits |
+| read, tt | sequencer output delay 350 ps | read_access 6.05 ns, 9 of 9 reads |
 
 The stress row (nfet_01v8_stress) is missed and stands in `signoff/pending`
 with the model, the flow and the layout, which are not built yet.
@@ -126,7 +128,7 @@ are given in the following table, from each run folder's deck and log.
 
 | Run | Time | Budget |
 |---|---|---|
-| func_typ, tt | more than 45 min (stopped) | 25 min, missed |
+| func_typ, tt | more than 45 min (stopped); 74 min in the later run | 25 min, missed |
 | func_corners, each corner | about 24 min | 5 min, missed |
 | read, each corner | about 13 min | 5 min, missed |
 | energy, tt | about 12 min | 5 min, missed |
