@@ -16,10 +16,11 @@ RTL          := rtl/jewra_ctrl.sv rtl/jewra_ctrl_cosim.sv
 COSIM        := build/rtl/jewra_ctrl_cosim.vvp
 HOSTS        := build/rtl/bench_func_16.vvp build/rtl/bench_func_4.vvp build/rtl/bench_read.vvp
 LEVELS       := spice/wire_loads.spice spice/column.spice spice/array.spice spice/jewra.spice
+OSDI         := build/osdi/mtj.osdi
 
-.PHONY: all netlist levels rtl typ corners core model datasheet test pytest signoff clean
+.PHONY: all netlist levels rtl osdi typ corners core model datasheet test pytest signoff clean
 
-all: netlist levels rtl
+all: netlist levels rtl osdi
 
 # ----------------------------------------------------------------------------
 # Schematics to SPICE
@@ -40,6 +41,15 @@ levels: $(LEVELS)
 
 $(LEVELS) &: spice/netlist_levels.py
 	$(PYTHON) spice/netlist_levels.py
+
+# ----------------------------------------------------------------------------
+# Compiled MTJ bench model
+# ----------------------------------------------------------------------------
+osdi: $(OSDI)
+
+$(OSDI): benches/mtj.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Logic and bench hosts for d_cosim

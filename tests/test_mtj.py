@@ -1,6 +1,6 @@
 # ============================================================================
 # test_mtj.py
-# Self-check of the behavioural MTJ model
+# Self-check of the compiled MTJ model
 # ============================================================================
 
 import re
@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "mtj_switch.spice"
+OSDI = ROOT / "build" / "osdi" / "mtj.osdi"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
@@ -41,6 +42,7 @@ NAMES = ["t_ap2p_ns", "t_p2ap_ns", "state_210_ap", "state_210_p",
 
 @pytest.fixture(scope="module")
 def figures():
+    assert OSDI.is_file(), f"{OSDI} is missing; make all builds it"
     return run_deck(DECK, NAMES)
 
 
@@ -72,6 +74,18 @@ def test_resistance_in_both_states(figures):
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
+def test_compiled_junction_is_built():
+    assert OSDI.is_file(), f"{OSDI} is missing; make all builds it"
+
+
+def test_deck_without_the_compiled_junction_fails(tmp_path):
+    deck = tmp_path / "no_osdi.spice"
+    text = DECK.read_text().replace("build/osdi/mtj.osdi", "build/osdi/absent.osdi")
+    deck.write_text(text.replace("../../benches/mtj.spice", str(ROOT / "benches" / "mtj.spice")))
+    with pytest.raises((RuntimeError, ValueError)):
+        run_deck(deck, NAMES)
+
+
 def test_missing_figure_fails():
     with pytest.raises(ValueError):
         read_figures("r_p_ohm = 2.5e3\n", ["r_p_ohm", "r_ap_ohm"])

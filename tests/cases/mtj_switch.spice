@@ -39,8 +39,9 @@ Xsmall_ap 0 small_ap mtj state0=1
 Ismall_ap 0 small_ap 10u
 
 .control
+pre_osdi build/osdi/mtj.osdi
 set num_threads=1
-tran 10p 14n
+tran 10p 14n 0 10p
 
 * switch delay from the 200 uA crossing
 let delay_ap2p = -1
