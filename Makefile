@@ -17,10 +17,12 @@ COSIM        := build/rtl/jewra_ctrl_cosim.vvp
 HOSTS        := build/rtl/bench_func_16.vvp build/rtl/bench_func_4.vvp build/rtl/bench_read.vvp
 LEVELS       := spice/wire_loads.spice spice/column.spice spice/array.spice spice/jewra.spice
 OSDI         := build/osdi/mtj.osdi
+KIT_CELLS    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PROBES       := build/stress/save.spice build/stress/pairs.spice
 
-.PHONY: all netlist levels rtl osdi typ corners core model datasheet test pytest signoff clean
+.PHONY: all netlist levels rtl osdi probes typ corners core model datasheet test pytest signoff clean
 
-all: netlist levels rtl osdi
+all: netlist levels rtl osdi probes
 
 # ----------------------------------------------------------------------------
 # Schematics to SPICE
@@ -50,6 +52,15 @@ osdi: $(OSDI)
 $(OSDI): benches/mtj.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
+# Probes of the stress bench, from the netlisted blocks
+# ----------------------------------------------------------------------------
+probes: $(PROBES)
+
+$(PROBES) &: benches/stress_pairs.py benches/stress.spice $(LEVELS) $(NETLISTS)
+	$(PYTHON) benches/stress_pairs.py benches/stress.spice --netlists build/spice \
+	    --kit-cells $(KIT_CELLS) --out build/stress
 
 # ----------------------------------------------------------------------------
 # Logic and bench hosts for d_cosim

@@ -6,6 +6,7 @@ JEWRA stress: nfet_01v8 terminal pairs during writes
 
 .include $ROOT/benches/mtj.spice
 .include $ROOT/spice/wire_loads.spice
+.include $ROOT/spice/column.spice
 
 .param c_wl_others  = 0.4p
 .param c_rsl_others = 0.1p
@@ -53,620 +54,141 @@ xbuffer_se   idle_source    vss vss vlogic vlogic se       sky130_fd_sc_hd__buf_
 * ----------------------------------------------------------------------------
 * Column
 * ----------------------------------------------------------------------------
-xwrite wr din rd vb bld sld vdd vss write_driver
-rbld   bld bl_ref {2 * r_bl_seg}
-rsld   sld sl_ref {2 * r_bl_seg}
-
-* reference rows next to the driver
-cbl16  bl_ref vss {c_bl_seg}
-csl16  sl_ref vss {c_bl_seg}
-xcell16 x16 sl_ref wl16 rlr rsl16 vss reference_cell
-xjunction16 bl_ref x16 mtj state0=0
-rbl17  bl_ref bl17 {r_bl_seg}
-rsl17  sl_ref sl17 {r_bl_seg}
-cbl17 bl17 vss {c_bl_seg}
-csl17 sl17 vss {c_bl_seg}
-xcell17 x17 sl17 wl17 rlr rsl17 vss reference_cell
-xjunction17 bl17 x17 mtj state0=1
-
-* storage rows
-rbl0  bl17 bl0 {r_bl_seg}
-rsl0  sl17 sl0 {r_bl_seg}
-cbl0  bl0 vss {c_bl_seg}
-csl0  sl0 vss {c_bl_seg}
-xcell0  x0 sl0 wl0 rl0 rsl0 vss storage_cell
-xjunction0  bl0 x0 mtj state0=0
-rbl1  bl0 bl1 {r_bl_seg}
-rsl1  sl0 sl1 {r_bl_seg}
-cbl1  bl1 vss {c_bl_seg}
-csl1  sl1 vss {c_bl_seg}
-xcell1  x1 sl1 wl1 rl1 rsl1 vss storage_cell
-xjunction1  bl1 x1 mtj state0=1
-rbl2  bl1 bl2 {r_bl_seg}
-rsl2  sl1 sl2 {r_bl_seg}
-cbl2  bl2 vss {c_bl_seg}
-csl2  sl2 vss {c_bl_seg}
-xcell2  x2 sl2 wl2 rl2 rsl2 vss storage_cell
-xjunction2  bl2 x2 mtj state0=0
-rbl3  bl2 bl3 {r_bl_seg}
-rsl3  sl2 sl3 {r_bl_seg}
-cbl3  bl3 vss {c_bl_seg}
-csl3  sl3 vss {c_bl_seg}
-xcell3  x3 sl3 wl3 rl3 rsl3 vss storage_cell
-xjunction3  bl3 x3 mtj state0=1
-rbl4  bl3 bl4 {r_bl_seg}
-rsl4  sl3 sl4 {r_bl_seg}
-cbl4  bl4 vss {c_bl_seg}
-csl4  sl4 vss {c_bl_seg}
-xcell4  x4 sl4 wl4 rl4 rsl4 vss storage_cell
-xjunction4  bl4 x4 mtj state0=0
-rbl5  bl4 bl5 {r_bl_seg}
-rsl5  sl4 sl5 {r_bl_seg}
-cbl5  bl5 vss {c_bl_seg}
-csl5  sl5 vss {c_bl_seg}
-xcell5  x5 sl5 wl5 rl5 rsl5 vss storage_cell
-xjunction5  bl5 x5 mtj state0=1
-rbl6  bl5 bl6 {r_bl_seg}
-rsl6  sl5 sl6 {r_bl_seg}
-cbl6  bl6 vss {c_bl_seg}
-csl6  sl6 vss {c_bl_seg}
-xcell6  x6 sl6 wl6 rl6 rsl6 vss storage_cell
-xjunction6  bl6 x6 mtj state0=0
-rbl7  bl6 bl7 {r_bl_seg}
-rsl7  sl6 sl7 {r_bl_seg}
-cbl7  bl7 vss {c_bl_seg}
-csl7  sl7 vss {c_bl_seg}
-xcell7  x7 sl7 wl7 rl7 rsl7 vss storage_cell
-xjunction7  bl7 x7 mtj state0=1
-rbl8  bl7 bl8 {r_bl_seg}
-rsl8  sl7 sl8 {r_bl_seg}
-cbl8  bl8 vss {c_bl_seg}
-csl8  sl8 vss {c_bl_seg}
-xcell8  x8 sl8 wl8 rl8 rsl8 vss storage_cell
-xjunction8  bl8 x8 mtj state0=0
-rbl9  bl8 bl9 {r_bl_seg}
-rsl9  sl8 sl9 {r_bl_seg}
-cbl9  bl9 vss {c_bl_seg}
-csl9  sl9 vss {c_bl_seg}
-xcell9  x9 sl9 wl9 rl9 rsl9 vss storage_cell
-xjunction9  bl9 x9 mtj state0=1
-rbl10 bl9 bl10 {r_bl_seg}
-rsl10 sl9 sl10 {r_bl_seg}
-cbl10 bl10 vss {c_bl_seg}
-csl10 sl10 vss {c_bl_seg}
-xcell10 x10 sl10 wl10 rl10 rsl10 vss storage_cell
-xjunction10 bl10 x10 mtj state0=0
-rbl11 bl10 bl11 {r_bl_seg}
-rsl11 sl10 sl11 {r_bl_seg}
-cbl11 bl11 vss {c_bl_seg}
-csl11 sl11 vss {c_bl_seg}
-xcell11 x11 sl11 wl11 rl11 rsl11 vss storage_cell
-xjunction11 bl11 x11 mtj state0=1
-rbl12 bl11 bl12 {r_bl_seg}
-rsl12 sl11 sl12 {r_bl_seg}
-cbl12 bl12 vss {c_bl_seg}
-csl12 sl12 vss {c_bl_seg}
-xcell12 x12 sl12 wl12 rl12 rsl12 vss storage_cell
-xjunction12 bl12 x12 mtj state0=0
-rbl13 bl12 bl13 {r_bl_seg}
-rsl13 sl12 sl13 {r_bl_seg}
-cbl13 bl13 vss {c_bl_seg}
-csl13 sl13 vss {c_bl_seg}
-xcell13 x13 sl13 wl13 rl13 rsl13 vss storage_cell
-xjunction13 bl13 x13 mtj state0=1
-rbl14 bl13 bl14 {r_bl_seg}
-rsl14 sl13 sl14 {r_bl_seg}
-cbl14 bl14 vss {c_bl_seg}
-csl14 sl14 vss {c_bl_seg}
-xcell14 x14 sl14 wl14 rl14 rsl14 vss storage_cell
-xjunction14 bl14 x14 mtj state0=0
-rbl15 bl14 bl15 {r_bl_seg}
-rsl15 sl14 sl15 {r_bl_seg}
-cbl15 bl15 vss {c_bl_seg}
-csl15 sl15 vss {c_bl_seg}
-xcell15 x15 sl15 wl15 rl15 rsl15 vss storage_cell
-xjunction15 bl15 x15 mtj state0=1
-
-* read lines, clamped at the sense amplifier end
-rrl0   rl rl0 {2 * r_rl_seg}
-rrl1  rl0 rl1 {r_rl_seg}
-rrl2  rl1 rl2 {r_rl_seg}
-rrl3  rl2 rl3 {r_rl_seg}
-rrl4  rl3 rl4 {r_rl_seg}
-rrl5  rl4 rl5 {r_rl_seg}
-rrl6  rl5 rl6 {r_rl_seg}
-rrl7  rl6 rl7 {r_rl_seg}
-rrl8  rl7 rl8 {r_rl_seg}
-rrl9  rl8 rl9 {r_rl_seg}
-rrl10 rl9 rl10 {r_rl_seg}
-rrl11 rl10 rl11 {r_rl_seg}
-rrl12 rl11 rl12 {r_rl_seg}
-rrl13 rl12 rl13 {r_rl_seg}
-rrl14 rl13 rl14 {r_rl_seg}
-rrl15 rl14 rl15 {r_rl_seg}
-crl0  rl0 vss {c_rl_seg}
-crl1  rl1 vss {c_rl_seg}
-crl2  rl2 vss {c_rl_seg}
-crl3  rl3 vss {c_rl_seg}
-crl4  rl4 vss {c_rl_seg}
-crl5  rl5 vss {c_rl_seg}
-crl6  rl6 vss {c_rl_seg}
-crl7  rl7 vss {c_rl_seg}
-crl8  rl8 vss {c_rl_seg}
-crl9  rl9 vss {c_rl_seg}
-crl10 rl10 vss {c_rl_seg}
-crl11 rl11 vss {c_rl_seg}
-crl12 rl12 vss {c_rl_seg}
-crl13 rl13 vss {c_rl_seg}
-crl14 rl14 vss {c_rl_seg}
-crl15 rl15 vss {c_rl_seg}
-crlr   rlr vss {2 * c_rl_seg}
-xsense rl rlr rd se dout vdd vss sense_amp
-cdout  dout vss 5f
+* Rows alternate P and AP from row 0 (P), with both references in their own
+* states. vb_end carries the V_b line on to the other 15 columns.
+xcolumn wla0 wla1 wla2 wla3 wla4 wla5 wla6 wla7 wla8 wla9 wla10 wla11 wla12
++ wla13 wla14 wla15 wla16 wla17 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8
++ wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wlb16 wlb17 rsla0 rsla1 rsla2 rsla3
++ rsla4 rsla5 rsla6 rsla7 rsla8 rsla9 rsla10 rsla11 rsla12 rsla13 rsla14
++ rsla15 rsla16 rsla17 rslb0 rslb1 rslb2 rslb3 rslb4 rslb5 rslb6 rslb7 rslb8
++ rslb9 rslb10 rslb11 rslb12 rslb13 rslb14 rslb15 rslb16 rslb17 vb vb_end wr
++ din rd se dout vdd vss column s0=0 s1=1 s2=0 s3=1 s4=0 s5=1 s6=0 s7=1 s8=0
++ s9=1 s10=0 s11=1 s12=0 s13=1 s14=0 s15=1 sp=0 sap=1
+cvb_end vb_end vss {15 * c_vb_seg}
+xload   dout vss vss vdd vdd dout_n sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Row drivers and row lines
 * ----------------------------------------------------------------------------
-* Each row line carries the other 15 columns as one capacitor, from the
-* 0.45 pF word-line and 0.1 pF read-select estimates.
+* The column sits eight pitches from the row drivers, and each row line
+* carries the other 15 columns as one capacitor beyond it, from the 0.45 pF
+* word-line and 0.1 pF read-select estimates.
 xrow16 row_idle row_idle rd wlr wld16 rsld16 vdd vddh vss wordline_driver_ref
-rwl16  wld16 wl16 {8 * r_wl_seg}
-cwl16  wl16 vss {c_wl_others}
-rrsl16 rsld16 rsl16 {8 * r_rslref_seg}
-crsl16 rsl16 vss {c_rsl_others}
+rwl16  wld16 wla16 {8 * r_wl_seg}
+cwl16  wlb16 vss {c_wl_others}
+rrsl16 rsld16 rsla16 {8 * r_rslref_seg}
+crsl16 rslb16 vss {c_rsl_others}
 xrow17 row_idle row_idle rd wlr wld17 rsld17 vdd vddh vss wordline_driver_ref
-rwl17  wld17 wl17 {8 * r_wl_seg}
-cwl17  wl17 vss {c_wl_others}
-rrsl17 rsld17 rsl17 {8 * r_rslref_seg}
-crsl17 rsl17 vss {c_rsl_others}
+rwl17  wld17 wla17 {8 * r_wl_seg}
+cwl17  wlb17 vss {c_wl_others}
+rrsl17 rsld17 rsla17 {8 * r_rslref_seg}
+crsl17 rslb17 vss {c_rsl_others}
 xrow0  row_idle row_idle rd wlr wld0 rsld0 vdd vddh vss wordline_driver
-rwl0   wld0 wl0 {8 * r_wl_seg}
-cwl0   wl0 vss {c_wl_others}
-rrsl0  rsld0 rsl0 {8 * r_rsl_seg}
-crsl0  rsl0 vss {c_rsl_others}
+rwl0   wld0 wla0 {8 * r_wl_seg}
+cwl0   wlb0 vss {c_wl_others}
+rrsl0  rsld0 rsla0 {8 * r_rsl_seg}
+crsl0  rslb0 vss {c_rsl_others}
 xrow1  row_idle row_idle rd wlr wld1 rsld1 vdd vddh vss wordline_driver
-rwl1   wld1 wl1 {8 * r_wl_seg}
-cwl1   wl1 vss {c_wl_others}
-rrsl1  rsld1 rsl1 {8 * r_rsl_seg}
-crsl1  rsl1 vss {c_rsl_others}
+rwl1   wld1 wla1 {8 * r_wl_seg}
+cwl1   wlb1 vss {c_wl_others}
+rrsl1  rsld1 rsla1 {8 * r_rsl_seg}
+crsl1  rslb1 vss {c_rsl_others}
 xrow2  row_idle row_idle rd wlr wld2 rsld2 vdd vddh vss wordline_driver
-rwl2   wld2 wl2 {8 * r_wl_seg}
-cwl2   wl2 vss {c_wl_others}
-rrsl2  rsld2 rsl2 {8 * r_rsl_seg}
-crsl2  rsl2 vss {c_rsl_others}
+rwl2   wld2 wla2 {8 * r_wl_seg}
+cwl2   wlb2 vss {c_wl_others}
+rrsl2  rsld2 rsla2 {8 * r_rsl_seg}
+crsl2  rslb2 vss {c_rsl_others}
 xrow3  row_idle row_idle rd wlr wld3 rsld3 vdd vddh vss wordline_driver
-rwl3   wld3 wl3 {8 * r_wl_seg}
-cwl3   wl3 vss {c_wl_others}
-rrsl3  rsld3 rsl3 {8 * r_rsl_seg}
-crsl3  rsl3 vss {c_rsl_others}
+rwl3   wld3 wla3 {8 * r_wl_seg}
+cwl3   wlb3 vss {c_wl_others}
+rrsl3  rsld3 rsla3 {8 * r_rsl_seg}
+crsl3  rslb3 vss {c_rsl_others}
 xrow4  row_idle row_idle rd wlr wld4 rsld4 vdd vddh vss wordline_driver
-rwl4   wld4 wl4 {8 * r_wl_seg}
-cwl4   wl4 vss {c_wl_others}
-rrsl4  rsld4 rsl4 {8 * r_rsl_seg}
-crsl4  rsl4 vss {c_rsl_others}
+rwl4   wld4 wla4 {8 * r_wl_seg}
+cwl4   wlb4 vss {c_wl_others}
+rrsl4  rsld4 rsla4 {8 * r_rsl_seg}
+crsl4  rslb4 vss {c_rsl_others}
 xrow5  row_idle row_idle rd wlr wld5 rsld5 vdd vddh vss wordline_driver
-rwl5   wld5 wl5 {8 * r_wl_seg}
-cwl5   wl5 vss {c_wl_others}
-rrsl5  rsld5 rsl5 {8 * r_rsl_seg}
-crsl5  rsl5 vss {c_rsl_others}
+rwl5   wld5 wla5 {8 * r_wl_seg}
+cwl5   wlb5 vss {c_wl_others}
+rrsl5  rsld5 rsla5 {8 * r_rsl_seg}
+crsl5  rslb5 vss {c_rsl_others}
 xrow6  row_idle row_idle rd wlr wld6 rsld6 vdd vddh vss wordline_driver
-rwl6   wld6 wl6 {8 * r_wl_seg}
-cwl6   wl6 vss {c_wl_others}
-rrsl6  rsld6 rsl6 {8 * r_rsl_seg}
-crsl6  rsl6 vss {c_rsl_others}
+rwl6   wld6 wla6 {8 * r_wl_seg}
+cwl6   wlb6 vss {c_wl_others}
+rrsl6  rsld6 rsla6 {8 * r_rsl_seg}
+crsl6  rslb6 vss {c_rsl_others}
 xrow7  row_idle row_idle rd wlr wld7 rsld7 vdd vddh vss wordline_driver
-rwl7   wld7 wl7 {8 * r_wl_seg}
-cwl7   wl7 vss {c_wl_others}
-rrsl7  rsld7 rsl7 {8 * r_rsl_seg}
-crsl7  rsl7 vss {c_rsl_others}
+rwl7   wld7 wla7 {8 * r_wl_seg}
+cwl7   wlb7 vss {c_wl_others}
+rrsl7  rsld7 rsla7 {8 * r_rsl_seg}
+crsl7  rslb7 vss {c_rsl_others}
 xrow8  row_idle row_idle rd wlr wld8 rsld8 vdd vddh vss wordline_driver
-rwl8   wld8 wl8 {8 * r_wl_seg}
-cwl8   wl8 vss {c_wl_others}
-rrsl8  rsld8 rsl8 {8 * r_rsl_seg}
-crsl8  rsl8 vss {c_rsl_others}
+rwl8   wld8 wla8 {8 * r_wl_seg}
+cwl8   wlb8 vss {c_wl_others}
+rrsl8  rsld8 rsla8 {8 * r_rsl_seg}
+crsl8  rslb8 vss {c_rsl_others}
 xrow9  row_idle row_idle rd wlr wld9 rsld9 vdd vddh vss wordline_driver
-rwl9   wld9 wl9 {8 * r_wl_seg}
-cwl9   wl9 vss {c_wl_others}
-rrsl9  rsld9 rsl9 {8 * r_rsl_seg}
-crsl9  rsl9 vss {c_rsl_others}
+rwl9   wld9 wla9 {8 * r_wl_seg}
+cwl9   wlb9 vss {c_wl_others}
+rrsl9  rsld9 rsla9 {8 * r_rsl_seg}
+crsl9  rslb9 vss {c_rsl_others}
 xrow10 row_idle row_idle rd wlr wld10 rsld10 vdd vddh vss wordline_driver
-rwl10  wld10 wl10 {8 * r_wl_seg}
-cwl10  wl10 vss {c_wl_others}
-rrsl10 rsld10 rsl10 {8 * r_rsl_seg}
-crsl10 rsl10 vss {c_rsl_others}
+rwl10  wld10 wla10 {8 * r_wl_seg}
+cwl10  wlb10 vss {c_wl_others}
+rrsl10 rsld10 rsla10 {8 * r_rsl_seg}
+crsl10 rslb10 vss {c_rsl_others}
 xrow11 row_idle row_idle rd wlr wld11 rsld11 vdd vddh vss wordline_driver
-rwl11  wld11 wl11 {8 * r_wl_seg}
-cwl11  wl11 vss {c_wl_others}
-rrsl11 rsld11 rsl11 {8 * r_rsl_seg}
-crsl11 rsl11 vss {c_rsl_others}
+rwl11  wld11 wla11 {8 * r_wl_seg}
+cwl11  wlb11 vss {c_wl_others}
+rrsl11 rsld11 rsla11 {8 * r_rsl_seg}
+crsl11 rslb11 vss {c_rsl_others}
 xrow12 row_idle row_idle rd wlr wld12 rsld12 vdd vddh vss wordline_driver
-rwl12  wld12 wl12 {8 * r_wl_seg}
-cwl12  wl12 vss {c_wl_others}
-rrsl12 rsld12 rsl12 {8 * r_rsl_seg}
-crsl12 rsl12 vss {c_rsl_others}
+rwl12  wld12 wla12 {8 * r_wl_seg}
+cwl12  wlb12 vss {c_wl_others}
+rrsl12 rsld12 rsla12 {8 * r_rsl_seg}
+crsl12 rslb12 vss {c_rsl_others}
 xrow13 row_idle row_idle rd wlr wld13 rsld13 vdd vddh vss wordline_driver
-rwl13  wld13 wl13 {8 * r_wl_seg}
-cwl13  wl13 vss {c_wl_others}
-rrsl13 rsld13 rsl13 {8 * r_rsl_seg}
-crsl13 rsl13 vss {c_rsl_others}
-xrow14 wl_on14 row_idle rd wlr wld14 rsld14 vdd vddh vss wordline_driver
-rwl14  wld14 wl14 {8 * r_wl_seg}
-cwl14  wl14 vss {c_wl_others}
-rrsl14 rsld14 rsl14 {8 * r_rsl_seg}
-crsl14 rsl14 vss {c_rsl_others}
-xrow15 wl_on15 row_idle rd wlr wld15 rsld15 vdd vddh vss wordline_driver
-rwl15  wld15 wl15 {8 * r_wl_seg}
-cwl15  wl15 vss {c_wl_others}
-rrsl15 rsld15 rsl15 {8 * r_rsl_seg}
-crsl15 rsl15 vss {c_rsl_others}
+rwl13  wld13 wla13 {8 * r_wl_seg}
+cwl13  wlb13 vss {c_wl_others}
+rrsl13 rsld13 rsla13 {8 * r_rsl_seg}
+crsl13 rslb13 vss {c_rsl_others}
+xrow14 wl_on14  row_idle rd wlr wld14 rsld14 vdd vddh vss wordline_driver
+rwl14  wld14 wla14 {8 * r_wl_seg}
+cwl14  wlb14 vss {c_wl_others}
+rrsl14 rsld14 rsla14 {8 * r_rsl_seg}
+crsl14 rslb14 vss {c_rsl_others}
+xrow15 wl_on15  row_idle rd wlr wld15 rsld15 vdd vddh vss wordline_driver
+rwl15  wld15 wla15 {8 * r_wl_seg}
+cwl15  wlb15 vss {c_wl_others}
+rrsl15 rsld15 rsla15 {8 * r_rsl_seg}
+crsl15 rslb15 vss {c_rsl_others}
 
 .control
 set num_threads=1
-save v(xjunction15.state) v(xjunction14.state) v(bld) v(rl0) v(rl1) v(rl10) v(rl11) v(rl12) v(rl13) v(rl14) v(rl15) v(rl2) v(rl3) v(rl4) v(rl5) v(rl6) v(rl7) v(rl8) v(rl9) v(rlr) v(rsl0) v(rsl1) v(rsl10) v(rsl11) v(rsl12) v(rsl13) v(rsl14) v(rsl15) v(rsl16) v(rsl17) v(rsl2) v(rsl3) v(rsl4) v(rsl5) v(rsl6) v(rsl7) v(rsl8) v(rsl9) v(rsld0) v(rsld1) v(rsld10) v(rsld11) v(rsld12) v(rsld13) v(rsld14) v(rsld15) v(rsld16) v(rsld17) v(rsld2) v(rsld3) v(rsld4) v(rsld5) v(rsld6) v(rsld7) v(rsld8) v(rsld9) v(sld) v(vb) v(x0) v(x1) v(x10) v(x11) v(x12) v(x13) v(x14) v(x15) v(x16) v(x17) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(x9) v(xrow0.rsl_dn) v(xrow1.rsl_dn) v(xrow10.rsl_dn) v(xrow11.rsl_dn) v(xrow12.rsl_dn) v(xrow13.rsl_dn) v(xrow14.rsl_dn) v(xrow15.rsl_dn) v(xrow16.rsl_dn) v(xrow17.rsl_dn) v(xrow2.rsl_dn) v(xrow3.rsl_dn) v(xrow4.rsl_dn) v(xrow5.rsl_dn) v(xrow6.rsl_dn) v(xrow7.rsl_dn) v(xrow8.rsl_dn) v(xrow9.rsl_dn) v(xwrite.bl_dn) v(xwrite.sl_dn) v(xwrite.vb_on)
-tran 50p 42.5n
 
-* ----------------------------------------------------------------------------
-* Every nfet_01v8 pair over the whole run
-* ----------------------------------------------------------------------------
-let pair_v = 0
-let span = vecmax(abs(v(rlr) - v(x16)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rlr) - v(rsl16)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rlr) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x16) - v(rsl16)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x16) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl16) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rlr) - v(x17)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rlr) - v(rsl17)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rlr) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x17) - v(rsl17)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x17) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl17) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl0) - v(x0)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl0) - v(rsl0)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl0) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x0) - v(rsl0)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x0) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl0) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl1) - v(x1)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl1) - v(rsl1)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl1) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x1) - v(rsl1)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x1) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl1) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl2) - v(x2)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl2) - v(rsl2)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl2) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x2) - v(rsl2)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x2) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl2) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl3) - v(x3)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl3) - v(rsl3)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl3) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x3) - v(rsl3)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x3) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl3) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl4) - v(x4)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl4) - v(rsl4)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl4) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x4) - v(rsl4)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x4) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl4) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl5) - v(x5)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl5) - v(rsl5)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl5) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x5) - v(rsl5)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x5) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl5) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl6) - v(x6)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl6) - v(rsl6)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl6) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x6) - v(rsl6)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x6) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl6) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl7) - v(x7)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl7) - v(rsl7)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl7) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x7) - v(rsl7)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x7) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl7) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl8) - v(x8)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl8) - v(rsl8)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl8) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x8) - v(rsl8)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x8) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl8) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl9) - v(x9)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl9) - v(rsl9)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl9) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x9) - v(rsl9)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x9) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl9) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl10) - v(x10)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl10) - v(rsl10)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl10) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x10) - v(rsl10)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x10) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl10) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl11) - v(x11)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl11) - v(rsl11)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl11) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x11) - v(rsl11)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x11) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl11) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl12) - v(x12)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl12) - v(rsl12)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl12) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x12) - v(rsl12)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x12) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl12) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl13) - v(x13)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl13) - v(rsl13)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl13) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x13) - v(rsl13)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x13) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl13) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl14) - v(x14)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl14) - v(rsl14)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl14) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x14) - v(rsl14)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x14) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl14) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl15) - v(x15)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl15) - v(rsl15)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rl15) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x15) - v(rsl15)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(x15) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsl15) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(bld) - v(xwrite.bl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(bld) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xwrite.bl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(bld) - v(xwrite.vb_on)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(bld) - v(vb)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(bld) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xwrite.vb_on) - v(vb)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xwrite.vb_on) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(vb) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(sld) - v(xwrite.sl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(sld) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xwrite.sl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld16) - v(xrow16.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld16) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow16.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld17) - v(xrow17.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld17) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow17.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld0) - v(xrow0.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld0) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow0.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld1) - v(xrow1.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld1) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow1.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld2) - v(xrow2.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld2) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow2.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld3) - v(xrow3.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld3) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow3.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld4) - v(xrow4.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld4) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow4.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld5) - v(xrow5.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld5) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow5.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld6) - v(xrow6.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld6) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow6.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld7) - v(xrow7.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld7) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow7.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld8) - v(xrow8.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld8) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow8.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld9) - v(xrow9.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld9) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow9.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld10) - v(xrow10.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld10) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow10.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld11) - v(xrow11.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld11) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow11.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld12) - v(xrow12.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld12) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow12.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld13) - v(xrow13.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld13) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow13.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld14) - v(xrow14.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld14) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow14.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld15) - v(xrow15.rsl_dn)))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(rsld15) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let span = vecmax(abs(v(xrow15.rsl_dn) - 0))
-let pair_v = 0.5 * (pair_v + span + abs(pair_v - span))
-let max_pair_v = pair_v
+* Every nfet_01v8 terminal pair under the column, the row drivers and the
+* read bias, listed at build time by benches/stress_pairs.py from the
+* netlisted blocks.
+.include $ROOT/build/stress/save.spice
+save v(xcolumn.xjunction15.state) v(xcolumn.xjunction14.state)
+tran 50p 42.5n 0 50p
+
+.include $ROOT/build/stress/pairs.spice
+if pair_count lt 1 or max_pair_v lt 0
+  echo "error: no nfet_01v8 pair was measured"
+  quit 1
+end
 
 * both writes must have happened for the figure to count
 let last = length(time) - 1
-let switched = (v(xjunction15.state)[last] lt 0.1) * (v(xjunction14.state)[last] gt 0.9)
+let switched = (v(xcolumn.xjunction15.state)[last] lt 0.1) * (v(xcolumn.xjunction14.state)[last] gt 0.9)
 if switched lt 1
   echo "error: the writes did not switch both junctions"
   quit 1
 end
 
+echo "worst pair: $max_pair"
 echo "max_pair_v = $&max_pair_v"
 quit 0
 .endc
