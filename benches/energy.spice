@@ -15,9 +15,11 @@ JEWRA energy: one 16-bit read in a burst, every supply and V_b
 .model host_model d_cosim simulation="ivlng" delay=350p sim_args=["$ROOT/build/rtl/bench_read.vvp"]
 
 .control
-save v(vdd) v(vddh) v(vb_source) i(vdd) i(vddh) i(vvb) v(wl_on0) v(hs_done)
-stop when v(hs_done) > 0.9
-tran 50p 220n
+save v(vdd) v(vddh) v(vb_source) i(vdd) i(vddh) i(vvb) v(wl_on0)
+
+* The run ends a cycle after the measured read, near 132 ns, and leaves out the
+* rest of the burst, which the read bench covers.
+tran 50p 132.5n 0 500p
 
 * One read is three cycles, from a word-line enable in the middle of the burst.
 * The bench read current comes from vdd, so I_rd is in the vdd term.
@@ -25,6 +27,10 @@ let half = v(vdd)[0] / 2
 let start = 1
 meas tran start when v(wl_on0)=$&half rise=3
 let finish = start + 7.5n
+if finish gt time[length(time) - 1]
+  echo "error: the measured read does not end inside the run"
+  quit 1
+end
 let power = -v(vdd) * i(vdd) - v(vddh) * i(vddh) - v(vb_source) * i(vvb)
 let e_read = 1
 meas tran e_read integ power from=$&start to=$&finish

@@ -20,7 +20,7 @@ JEWRA func_typ: checkerboard and inverse in all 16 words from reset
 * The host prints bits_ok when its last read is counted, and raises done.
 save v(hs_done)
 stop when v(hs_done) > 0.9
-tran 100p 1100n
+tran 100p 1100n 0 500p
 
 let last = length(time) - 1
 let finished = v(hs_done)[last] gt 0.5

@@ -121,7 +121,7 @@ repeat 9
   let middle = ($low + $high) / 2
   set middle = $&middle
   alter iinject dc = $middle
-  tran 50p 1.6n
+  tran 50p 1.6n 0 50p
   let last = length(time) - 1
   let split = v(xcore.xsense.out_ref)[last] - v(xcore.xsense.out_cell)[last]
   if split gt 0

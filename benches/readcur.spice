@@ -79,7 +79,7 @@ xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vdd) v(xj0.current) v(xj1.current) v(xjp.current) v(xjap.current)
-tran 50p 30n
+tran 50p 30n 0 50p
 
 * ----------------------------------------------------------------------------
 * Currents just before each sense enable

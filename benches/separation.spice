@@ -117,7 +117,7 @@ foreach state 0 1
   save @m.xjewra.xarray.xcolumn15.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn15.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
   save @m.xjewra.xarray.xcolumn15.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn15.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
   save v(se) v(vdd)
-  tran 50p 18n
+  tran 50p 18n 0 500p
 
   * currents at the sense-enable instant
   let half = v(vdd)[0] / 2
