@@ -130,21 +130,77 @@ with its cause and the fix that is now in the design.
    runs shared the machine. The time-outs are doubled, and the times are
    recorded in the README against their budgets.
 
+4.8 Behavioural junction in the expression evaluator
+   The MTJ bench model was seven B-sources, and its 288 copies took about
+   42 % of the analysis of the whole macro, most of it in ngspice's
+   expression evaluator. The same equations are now a Verilog-A device
+   (benches/mtj.va) that OpenVAF compiles into build/osdi/mtj.osdi, and the
+   configuration loads it for every simulation. OpenVAF gives wrong answers
+   for cross, timer, transition, idtmod and absdelay, so the device holds
+   only ddt, tanh, min/max and an $abstime test. The subcircuit mtj is kept
+   as a wrapper, with current, toward_p, toward_ap and state still nodes of
+   it, so benches probe them as before. Both models driven side by side
+   through the same pulses switched at the same instants, with currents
+   within 1e-19 A, and the read-current bench gave the same six currents
+   with either model (readcur, tt).
+
+4.9 trtol set to 1 by the XSPICE devices
+   Any bridge or d_cosim instance makes ngspice use trtol 1 for the whole
+   circuit. `set xtrtol=7` in the configuration's init lines restores the
+   default for the analog part.
+
+4.10 Time step capped at tstep
+   A transient with no tmax never steps over tstep, so `tran 50p 220n` took
+   50 ps steps through every idle cycle. Every transient now names its tmax:
+   500 ps on the whole-macro and separation benches, and the old cap where a
+   latch decision, a settled current or a stress peak is read (offset,
+   readcur, write, stress). A 500 ps tmax on the read-current bench moved
+   the reference error from 1.78 to 2.04 %, so that bench keeps 50 ps.
+
+   Together, 4.8 to 4.10 took the read bench at tt from 835 to 259 s of CPU
+   with the same nine reads. Read access moved from 6.050 to 6.065 ns, within
+   the 20 to 40 ps by which the bridges place the sequencer's clock edges.
+   The energy bench now ends a cycle after its measured read (132.5 ns), and
+   went from 780 to 200 s with 59.13 pJ against 59.17 pJ. Figures and run
+   times of every bench are in the README, section 6.
+
+4.11 Clock breakpoints set the floor of the time step
+   In an idle cycle of the whole macro ngspice still takes about 22 time
+   points, because it cuts the step to a tenth after each of the clock's four
+   corners and then only doubles it. A breakpoint-free clock (a sine shaped
+   by tanh) halved the points, but steps of 500 ps then crossed whole clock
+   edges and moved the sequencer by a cycle, so the clock stays a pulse
+   source.
+
+4.12 Stress probes listed by hand
+   The write and stress benches copied the column by hand, and the stress
+   bench probed a hand-written list of nodes, which left out the drivers'
+   internal nodes, such as din_n of the write driver (2.068 V at ff_hot) and
+   rl at the sense amplifier's clamp. Both benches now hold
+   the column level, and benches/stress_pairs.py writes the probe list at
+   build time from the netlisted blocks: every terminal pair of every
+   nfet_01v8 and nfet_01v8_lvt under the column, the row drivers and the
+   read bias, body included (205 devices and 474 pairs with the present
+   blocks). The figure rose from 2.033 to 2.183 V at ff_hot (section 5.1).
+
 5. Open failures
 ----------------
 
 5.1 nfet_01v8 stress at ff_hot
-   The row is missed at 2.033 V against 1.98 V, a limit equal to VDD, so no
+   The row is missed at 2.183 V against 1.98 V, a limit equal to VDD, so no
    thin-oxide node may pass a rail while another terminal of the same device
-   sits at the other one. Input edges kick the write driver's gate nodes
+   sits at the other one. Since the bench probes every pair (section 4.12),
+   the worst is the sense amplifier's clamp: rl falls about 0.2 V below
+   ground at the end of a write while its gate rd_n sits at VDD (2.183 V),
+   and the write driver's din_n is kicked 88 mV above VDD (2.068 V). Input edges kick the write driver's gate nodes
    sl_dn and bl_dn 52 and 14 mV above VDD, the falling 3.6 V word line pulls
    sl below ground through M1 while sl_dn is at VDD (1.986 V), and rsl dips
    2 to 3 mV below ground at the end of every write (1.982 V). Three drawn
    attempts are recorded: the custom-gate driver (2.033 V), smaller NAND
    pull-ups (2.009 V), and a separate foot for each line gate (1.990 V), which
    was rejected because its floating foot put 2.215 V across a device that
-   the bench does not probe. The bench probes the cells and the drivers'
-   output devices but not yet every internal node of the drivers.
+   the bench then did not probe. These three figures come from the earlier
+   bench, which probed the cells and the drivers' output devices only.
 
 5.2 Cell current against I_rd
    The 2 % rule of the review (R2) holds at tt and ff_hot (1.8 and 1.7 %) but
