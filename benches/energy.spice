@@ -17,10 +17,6 @@ JEWRA energy: one 16-bit read in a burst, every supply and V_b
 .control
 save v(vdd) v(vddh) v(vb_source) i(vdd) i(vddh) i(vvb) v(wl_on0)
 
-* Ten times the default charge tolerance of the step control: 15 % fewer
-* iterations on the whole macro, with edges within the bridges' jitter
-option chgtol=1e-13
-
 * The run ends a cycle after the measured read, near 132 ns, and leaves out the
 * rest of the burst, which the read bench covers.
 tran 50p 132.5n 0 500p

@@ -21,8 +21,9 @@ JEWRA func_corners: checkerboard and inverse in four words from reset
 save v(hs_done)
 stop when v(hs_done) > 0.9
 
-* Ten times the default charge tolerance of the step control: 15 % fewer
-* iterations on the whole macro, with edges within the bridges' jitter
+* Ten times the default charge tolerance of the step control takes 15 % fewer
+* iterations. It moved read access by up to 2 % (read bench at ss_cold), so
+* only the function benches, which count bits, use it.
 option chgtol=1e-13
 tran 100p 400n 0 500p
 

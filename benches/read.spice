@@ -21,10 +21,6 @@ save v(vdd) v(wl_on0) v(wl_on1) v(hs_done)
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 stop when v(hs_done) > 0.9
-
-* Ten times the default charge tolerance of the step control: 15 % fewer
-* iterations on the whole macro, with edges within the bridges' jitter
-option chgtol=1e-13
 tran 50p 220n 0 500p
 
 let half = v(vdd)[0] / 2

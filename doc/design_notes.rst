@@ -158,8 +158,9 @@ with its cause and the fix that is now in the design.
    the reference error from 1.78 to 2.04 %, so that bench keeps 50 ps.
 
    Together, 4.8 to 4.10 took the read bench at tt from 835 to 259 s of CPU
-   with the same nine reads. Read access moved from 6.050 to 6.065 ns, within
-   the 20 to 40 ps by which the bridges place the sequencer's clock edges.
+   with the same nine reads. Read access moved from 6.050 to 6.065 ns at tt
+   and from 6.131 to 6.170 ns at ss_cold, within the 20 to 40 ps by which the
+   bridges place the sequencer's clock edges.
    The energy bench now ends a cycle after its measured read (132.5 ns), and
    went from 780 to 200 s with 59.13 pJ against 59.17 pJ. Figures and run
    times of every bench are in the README, section 6.
@@ -172,7 +173,14 @@ with its cause and the fix that is now in the design.
    edges and moved the sequencer by a cycle, so the clock stays a pulse
    source.
 
-4.12 Stress probes listed by hand
+4.12 Charge tolerance on the read path
+   A tenfold chgtol (1e-13) took 15 % fewer Newton iterations on the whole
+   macro, but it moved read access at ss_cold from 6.131 to 6.254 ns, because
+   the small charges of the sense latch then no longer limit the step. Only
+   the two function benches, whose figure is a bit count, use it: func_corners
+   at tt gave 128 bits and ended at 318.01 ns against 318.02 ns.
+
+4.13 Stress probes listed by hand
    The write and stress benches copied the column by hand, and the stress
    bench probed a hand-written list of nodes, which left out the drivers'
    internal nodes, such as din_n of the write driver (2.068 V at ff_hot) and
@@ -189,7 +197,7 @@ with its cause and the fix that is now in the design.
 5.1 nfet_01v8 stress at ff_hot
    The row is missed at 2.183 V against 1.98 V, a limit equal to VDD, so no
    thin-oxide node may pass a rail while another terminal of the same device
-   sits at the other one. Since the bench probes every pair (section 4.12),
+   sits at the other one. Since the bench probes every pair (section 4.13),
    the worst is the sense amplifier's clamp: rl falls about 0.2 V below
    ground at the end of a write while its gate rd_n sits at VDD (2.183 V),
    and the write driver's din_n is kicked 88 mV above VDD (2.068 V). Input edges kick the write driver's gate nodes
