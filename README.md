@@ -123,21 +123,43 @@ the SKY130 PDK under `PDK_ROOT` (sky130A). The OpenROAD flow scripts under
 
 The whole run of section 2 (`.ci/run` on a clean clone, 8 cores shared by
 every run) took 45 min 16 s of wall time and 269 CPU-minutes, and it ended
-when func_typ reached its 45-minute time-out. The times of single runs in it
-are given in the following table, from each run folder's deck and log.
+when func_typ reached its 45-minute time-out. The benches have since been
+made faster without moving their figures (design notes, sections 4.8 to
+4.12): a compiled MTJ model, trtol restored after the XSPICE devices, a tmax
+on every transient, a shorter energy run and, on the function benches only, a
+looser charge tolerance.
 
-| Run | Time | Budget |
-|---|---|---|
-| func_typ, tt | more than 45 min (stopped); 74 min in the later run | 25 min, missed |
-| func_corners, each corner | about 24 min | 5 min, missed |
-| read, each corner | about 13 min | 5 min, missed |
-| energy, tt | about 12 min | 5 min, missed |
-| separation, each run | about 2 min | 5 min |
-| write and stress | about 20 s | 5 min |
-| offset, each sample | about 11 s of CPU | 10 s, missed |
-| whole CI | 269 CPU-minutes | 150 core-minutes, missed |
+The following table gives the CPU time of single runs before and after
+those changes. Each was measured around `signoff sim signoff/jewra.toml
+BENCH --corner CORNER -j 1` on one thread, while other simulations shared the
+8 cores, which makes each figure 10 to 25 % longer than on an idle machine.
 
-Every whole-macro run holds about 2,600 transistors and 288 junction models,
-and ngspice spends about 8 us on each transistor in each Newton iteration, so
-1 us of the macro takes 40 to 80 minutes on one core. The time-outs are doubled
-(`patience = 2`), so func_typ has 90 minutes.
+| Run | Before | After | Budget |
+|---|---|---|---|
+| func_typ, tt | more than 45 min (stopped) | 21.9 min (512 bits) | 25 min |
+| func_corners, tt | 26.3 min | 6.0 min (128 bits) | 5 min, missed |
+| read, tt | 14.0 min | 4.3 min | 5 min |
+| read, ss_cold | 14.2 min | 4.5 min | 5 min |
+| energy, tt | 13.0 min | 3.3 min | 5 min |
+| separation, tt, each of 4 runs | 100 s | 37 s | 5 min |
+| separation, ss_cold, each of 4 runs | not measured | 46 s | 5 min |
+| offset, tt, each of 30 samples | 3.3 s | 2.6 s | 10 s |
+| offset, ss_cold, each of 30 samples | not measured | 2.6 s | 10 s |
+| write, ss_cold | 22 s | 21 s | 5 min |
+| stress, ff_hot | 24 s | 23 s | 5 min |
+| readcur, tt | 6 s | 6 s | 5 min |
+
+A whole CI run holds func_typ once, func_corners and read at five corners,
+separation at five corners with four parameter sets each, 30 offset samples
+at five corners, the single-corner benches and the fault's five readcur runs.
+From the table it comes to about 100 CPU-minutes (22 for func_typ, 30 for
+func_corners, 22 for read, 14 for separation, 6.5 for offset, 3.3 for energy
+and about 2 for the rest). That is the 100-minute budget with no margin on a
+shared machine, and 10 to 25 % less on an idle one.
+
+Every whole-macro run holds about 2,500 transistors and 288 junction models.
+An idle clock cycle still costs about 22 time points, because ngspice cuts
+the step after each corner of the clock (design notes, section 4.11), and a
+separation run spends about half its time reading the macro's netlist three
+times. The time-outs are doubled (`patience = 2`), so func_typ has 90
+minutes.
