@@ -160,10 +160,11 @@ with its cause and the fix that is now in the design.
    Together, 4.8 to 4.10 took the read bench at tt from 835 to 259 s of CPU
    with the same nine reads. Read access moved from 6.050 to 6.065 ns at tt
    and from 6.131 to 6.170 ns at ss_cold, within the 20 to 40 ps by which the
-   bridges place the sequencer's clock edges.
-   The energy bench now ends a cycle after its measured read (132.5 ns), and
-   went from 780 to 200 s with 59.13 pJ against 59.17 pJ. Figures and run
-   times of every bench are in the README, section 6.
+   bridges place the sequencer's clock edges. The energy bench now ends a
+   cycle after its measured read (132.5 ns), and went from 780 to 200 s with
+   59.13 pJ against 59.17 pJ. Each figure here comes from `signoff sim
+   signoff/jewra.toml BENCH --corner CORNER -j 1`, and the run times of every
+   bench are in the README, section 6.
 
 4.11 Clock breakpoints set the floor of the time step
    In an idle cycle of the whole macro ngspice still takes about 22 time
@@ -184,12 +185,13 @@ with its cause and the fix that is now in the design.
    The write and stress benches copied the column by hand, and the stress
    bench probed a hand-written list of nodes, which left out the drivers'
    internal nodes, such as din_n of the write driver (2.068 V at ff_hot) and
-   rl at the sense amplifier's clamp. Both benches now hold
-   the column level, and benches/stress_pairs.py writes the probe list at
-   build time from the netlisted blocks: every terminal pair of every
-   nfet_01v8 and nfet_01v8_lvt under the column, the row drivers and the
-   read bias, body included (205 devices and 474 pairs with the present
-   blocks). The figure rose from 2.033 to 2.183 V at ff_hot (section 5.1).
+   rl at the sense amplifier's clamp. Both benches now hold the column level,
+   and benches/stress_pairs.py writes the probe list at build time from the
+   netlisted blocks: every terminal pair of every nfet_01v8 and nfet_01v8_lvt
+   under the column, the row drivers and the read bias, body included (205
+   devices and 474 pairs with the present blocks). The stress figure rose from
+   2.033 to 2.183 V at ff_hot (section 5.1), and the write current at ss_cold
+   moved from 276.0 to 276.4 uA.
 
 5. Open failures
 ----------------
