@@ -39,6 +39,7 @@ Xsmall_ap 0 small_ap mtj state0=1
 Ismall_ap 0 small_ap 10u
 
 .control
+* compiled junction, from the project root where the test runs ngspice
 pre_osdi build/osdi/mtj.osdi
 set num_threads=1
 tran 10p 14n 0 10p
