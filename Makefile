@@ -16,10 +16,13 @@ RTL          := rtl/jewra_ctrl.sv rtl/jewra_ctrl_cosim.sv
 COSIM        := build/rtl/jewra_ctrl_cosim.vvp
 HOSTS        := build/rtl/bench_func_16.vvp build/rtl/bench_func_4.vvp build/rtl/bench_read.vvp
 LEVELS       := spice/wire_loads.spice spice/column.spice spice/array.spice spice/jewra.spice
+MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_GDS     := build/layout/read_core.gds
+CORE_LVS     := build/spice/read_core_lvs.spice
 
-.PHONY: all netlist levels rtl typ corners core model datasheet test pytest signoff clean
+.PHONY: all netlist levels rtl layout typ corners core model datasheet test pytest signoff clean
 
-all: netlist levels rtl
+all: netlist levels rtl layout
 
 # ----------------------------------------------------------------------------
 # Schematics to SPICE
@@ -61,6 +64,24 @@ build/rtl/bench_read.vvp: benches/host_read.sv benches/bench_cosim.sv $(RTL)
 	    $(RTL) benches/host_read.sv benches/bench_cosim.sv
 
 # ----------------------------------------------------------------------------
+# Read core layout and its LVS netlist
+# ----------------------------------------------------------------------------
+layout: $(CORE_GDS) $(CORE_LVS)
+
+# Magic exits 0 even when the script stops on an error, so the GDS is removed
+# first and its absence fails the rule.
+$(CORE_GDS): layout/read_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/read_core.tcl > build/layout/read_core.log 2>&1
+	@grep -E '^drc_errors' build/layout/read_core.log
+	@test -s $@ || { echo "magic wrote no GDS, see build/layout/read_core.log"; exit 1; }
+
+$(CORE_LVS): build/spice/sense_amp.spice build/spice/storage_cell.spice \
+             build/spice/reference_cell.spice build/spice/read_core.spice
+	cat $^ > $@
+
+# ----------------------------------------------------------------------------
 # User targets
 # ----------------------------------------------------------------------------
 typ: all
@@ -72,13 +93,20 @@ corners: all
 	done
 	signoff sim $(CONFIG) offset --samples 30
 
+core: all
+	signoff run signoff/jewra_core.toml
+
 test: all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first fails, and either failing fails
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/jewra_core.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
