@@ -22,19 +22,22 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Contact cut of one kind centred at (x, y), with both metals around it
+# Contact cut of one kind centred at (x, y), with both metals around it.
+# via2 is kept within the height of a 0.3 um metal2 line, and via1n fits
+# between the strips of a 0.15 um device.
 proc contact {kind x y} {
-    set half 0.16
-    set pad 0.2
     switch $kind {
-        mcon { set lower locali; set upper metal1 }
-        via1 { set lower metal1; set upper metal2 }
-        via2 { set lower metal2; set upper metal3; set half 0.2; set pad 0.25 }
-        via3 { set lower metal3; set upper metal4; set half 0.2; set pad 0.25 }
+        mcon  { set layers {locali metal1 viali}; set cut 0.16; set low {0.2 0.2};   set up {0.2 0.2} }
+        via1  { set layers {metal1 metal2 via1};  set cut 0.16; set low {0.2 0.2};   set up {0.2 0.2} }
+        via1n { set layers {metal1 metal2 via1};  set cut 0.13; set low {0.13 0.16}; set up {0.13 0.16} }
+        via2  { set layers {metal2 metal3 via2};  set cut 0.14; set low {0.225 0.14}; set up {0.165 0.165} }
     }
-    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    lassign $layers lower upper cut_layer
+    lassign $low low_x low_y
+    lassign $up up_x up_y
+    rect $lower [expr {$x - $low_x}] [expr {$y - $low_y}] [expr {$x + $low_x}] [expr {$y + $low_y}]
+    rect $upper [expr {$x - $up_x}] [expr {$y - $up_y}] [expr {$x + $up_x}] [expr {$y + $up_y}]
+    rect $cut_layer [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
 }
 
 # Stack of cuts from metal1 up to metal3
@@ -49,33 +52,112 @@ proc pin {net layer x y} {
     port make
 }
 
-# A transistor from the kit's generator, centred at (x, y). Gate contacts
-# are drawn on both ends so that the bounding box is symmetric about the
-# channel, and the guard ring is left to the taps drawn below.
-proc device {type name x y w l nf} {
+# A transistor from the kit's generator with its diffusion centred at (x, y).
+# pads is both, top or bottom: the side of the gate contacts. With one side
+# only, the source and drain strips can leave on metal1 from the other side.
+# The generator's box is symmetric only with both contacts, so that variant
+# is measured once for each size to place the one-sided ones.
+proc generate {type name w l nf top bottom} {
     set params [sky130::${type}_defaults]
     dict set params w $w
     dict set params l $l
     dict set params nf $nf
     dict set params guard 0
-    dict set params topc 1
-    dict set params botc 1
+    dict set params topc $top
+    dict set params botc $bottom
     box 0 0 0 0
     magic::gencell sky130::$type $name {*}$params
     select cell $name
     set size [box values]
-    set width  [expr {[lindex $size 2] - [lindex $size 0]}]
-    set height [expr {[lindex $size 3] - [lindex $size 1]}]
-    set llx [expr {round($x * 200) - $width / 2}]
-    set lly [expr {round($y * 200) - $height / 2}]
-    move to $llx $lly
     select clear
+    return $size
 }
 
-# Column x of the source and drain contacts of finger edge k (0 .. nf)
-proc strip_x {x l nf k pitch_extra} {
-    set pitch [expr {$l + $pitch_extra}]
-    return [expr {$x + ($k - $nf / 2.0) * $pitch}]
+proc device {type name x y w l nf {pads both}} {
+    global half_height geometry
+    set key "$type $w $l $nf"
+    if {![info exists half_height($key)]} {
+        set size [generate $type probe_device $w $l $nf 1 1]
+        select cell probe_device
+        delete
+        set half_height($key) [expr {([lindex $size 3] - [lindex $size 1]) / 2}]
+    }
+    set top    [expr {$pads ne "bottom"}]
+    set bottom [expr {$pads ne "top"}]
+    set size [generate $type $name $w $l $nf $top $bottom]
+    set width [expr {[lindex $size 2] - [lindex $size 0]}]
+    set llx [expr {round($x * 200) - $width / 2}]
+    if {$pads eq "top"} {
+        set lly [expr {round($y * 200) - ([lindex $size 3] - [lindex $size 1]) + $half_height($key)}]
+    } else {
+        set lly [expr {round($y * 200) - $half_height($key)}]
+    }
+    select cell $name
+    move to $llx $lly
+    select clear
+
+    # contact columns and gate contact rows, from the kit's spacing rules
+    if {[string match *g5v0d10v5 $type]} {
+        set pitch [expr {$l + 0.4}]
+        set pad_gap 0.16
+    } elseif {[string match *pfet* $type]} {
+        set pitch [expr {$l + 0.29}]
+        set pad_gap 0.205
+    } else {
+        set pitch [expr {$l + 0.29}]
+        set pad_gap 0.16
+    }
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    dict set geometry $name strips $strips
+    dict set geometry $name top    [expr {$y + $w / 2.0}]
+    dict set geometry $name bottom [expr {$y - $w / 2.0}]
+    dict set geometry $name pad_gap $pad_gap
+    dict set geometry $name pitch $pitch
+    dict set geometry $name l $l
+    dict set geometry $name nf $nf
+}
+
+proc strip {name k} {
+    global geometry
+    return [lindex [dict get $geometry $name strips] $k]
+}
+
+# Metal1 from strip k of a device to height y, outside its diffusion
+proc extend {name k y} {
+    global geometry
+    set x [strip $name $k]
+    set top [dict get $geometry $name top]
+    set bottom [dict get $geometry $name bottom]
+    if {$y > $top} {
+        rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $y
+    } else {
+        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+    }
+    return $x
+}
+
+# Metal1 bar over every gate contact on one side; returns its centre height
+proc gate_bar {name side} {
+    global geometry
+    set gap [dict get $geometry $name pad_gap]
+    set pitch [dict get $geometry $name pitch]
+    set reach [expr {max([dict get $geometry $name l] / 2 - 0.02, 0.145)}]
+    set first [expr {[strip $name 0] + $pitch / 2 - $reach}]
+    set last  [expr {[strip $name end] - $pitch / 2 + $reach}]
+    if {$side eq "top"} {
+        set edge [dict get $geometry $name top]
+        set y1 [expr {$edge + $gap}]
+        set y2 [expr {$edge + $gap + 0.23}]
+    } else {
+        set edge [dict get $geometry $name bottom]
+        set y1 [expr {$edge - $gap - 0.23}]
+        set y2 [expr {$edge - $gap}]
+    }
+    rect metal1 $first $y1 $last $y2
+    return [expr {($y1 + $y2) / 2}]
 }
 
 # Substrate tap strip on local interconnect, cut every 0.5 um
@@ -88,15 +170,15 @@ proc ptap {x1 x2 y} {
 # ----------------------------------------------------------------------------
 # Read transistors
 # ----------------------------------------------------------------------------
-# One row of equal fingers, W 3 L 1.5 each, at a 2.6 um pitch: a dummy,
+# One row of equal fingers, W 3 L 1.5 each, at a 2.6 um pitch: an rlr load,
 # storage row 0 (two fingers), the P and AP references, storage row 1 (two
-# fingers) and a dummy. The references sit in the middle so that a gradient
+# fingers) and an rlr load. The references sit in the middle so that a gradient
 # along the row moves both halves of the comparison alike.
 set m2_l     1.5
 set m2_w     3.0
 set m2_pitch 2.6
 set m2_y     0.0
-set m2_names {dummy_left x0_a x0_b xp xap x1_a x1_b dummy_right}
+set m2_names {load_left x0_a x0_b xp xap x1_a x1_b load_right}
 set index 0
 foreach name $m2_names {
     set m2_x($name) [expr {$index * $m2_pitch}]
@@ -150,9 +232,11 @@ foreach name [array names source_line] {
     contact via1 [expr {$m2_x($name) + $m2_half_pitch}] $line_y($drain_line($name))
 }
 
-# Dummies: source, drain and gate shorted on metal1 into the upper rail
-foreach name {dummy_left dummy_right} {
-    rect metal1 [expr {$m2_x($name) - 1.01}] 1.3 [expr {$m2_x($name) + 1.01}] 2.8
+# The end fingers load rlr like the storage drains load rl: drain on rlr,
+# source and gate on the upper ground rail
+foreach name {load_left load_right} {
+    rect metal1 [expr {$m2_x($name) - 1.01}] 1.3 [expr {$m2_x($name) - 0.5}] 2.8
+    contact via1 [expr {$m2_x($name) + $m2_half_pitch}] $line_y(rlr)
 }
 
 # ----------------------------------------------------------------------------
@@ -208,6 +292,278 @@ foreach net {x0 xp xap x1} {
     rect metal2 -1.0 [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     pin $wl_net($net) metal2 -0.8 $y
 }
+
+# ----------------------------------------------------------------------------
+# Sense amplifier: mirrors and read-mode switch
+# ----------------------------------------------------------------------------
+# Each mirror device is two units in the order ABCDDCBA with a dummy at each
+# end, so the four share one centroid. All strips leave upward into a channel
+# of metal2 lines, and every gate contact is below the row.
+set mirror_w    8.0
+set mirror_l    1.0
+set p_y         6.0
+set p_pitch     2.0
+set p_names {pdummy_left md1_a mo1_a md2_a mo2_a mo2_b md2_b mo1_b md1_b pdummy_right}
+set index 0
+foreach name $p_names {
+    set p_x($name) [expr {22.5 + $index * $p_pitch}]
+    device sky130_fd_pr__pfet_01v8_lvt $name $p_x($name) $p_y $mirror_w $mirror_l 1 bottom
+    incr index
+}
+# The switch is four single fingers, because the kit's generator alternates
+# gate contacts between the two ends on a multi-finger device this short.
+set switch_names {ms_0 ms_1 ms_2 ms_3}
+set index 0
+foreach name $switch_names {
+    set p_x($name) [expr {42.5 + $index * 1.1}]
+    device sky130_fd_pr__pfet_01v8_hvt $name $p_x($name) $p_y 8.0 0.15 1 bottom
+    incr index
+}
+
+array set p_line {rl 10.6 out_cell 11.1 rlr 11.6 out_ref 12.1 tail 12.6 vdd 13.1}
+set sa_left  20.3
+set sa_right 46.0
+foreach net {rl rlr out_cell out_ref tail vdd} {
+    rect metal2 22.0 [expr {$p_line($net) - 0.15}] 46.3 [expr {$p_line($net) + 0.15}]
+}
+
+array set p_drain {md1_a rl mo1_a out_cell md2_a rlr mo2_a out_ref
+                   mo2_b out_ref md2_b rlr mo1_b out_cell md1_b rl}
+foreach name [array names p_drain] {
+    contact via1 [extend $name 0 [expr {$p_line(tail) + 0.2}]] $p_line(tail)
+    contact via1 [extend $name 1 [expr {$p_line($p_drain($name)) + 0.2}]] $p_line($p_drain($name))
+}
+# Dummies and switch sources run on up into the tap rail
+set tap_y 13.9
+foreach name {pdummy_left pdummy_right} {
+    rect metal1 [expr {$p_x($name) - 0.76}] [expr {$p_y - $mirror_w / 2 - 0.45}] \
+        [expr {$p_x($name) + 0.76}] [expr {$p_y + $mirror_w / 2}]
+    contact via1 [extend $name 0 $tap_y] $p_line(vdd)
+    extend $name 1 $tap_y
+}
+foreach name $switch_names {
+    contact via1n [extend $name 0 $tap_y] $p_line(vdd)
+    contact via1n [extend $name 1 [expr {$p_line(tail) + 0.16}]] $p_line(tail)
+    set switch_bar [gate_bar $name bottom]
+}
+rect metal1 [expr {$p_x(ms_0) - 0.145}] [expr {$switch_bar - 0.115}] \
+    [expr {$p_x(ms_3) + 0.145}] [expr {$switch_bar + 0.115}]
+
+# Gates: one bar for each group of like units, down to the input lines
+set bar_y [gate_bar md1_a bottom]
+foreach group {{md1_a mo1_a rl} {md2_a md2_b rlr} {mo1_b md1_b rl}} {
+    lassign $group first last net
+    foreach name [lrange $group 0 1] { gate_bar $name bottom }
+    rect metal1 [expr {$p_x($first) - 0.48}] [expr {$bar_y - 0.115}] \
+        [expr {$p_x($last) + 0.48}] [expr {$bar_y + 0.115}]
+    set x [expr {($p_x($first) + $p_x($last)) / 2}]
+    rect metal1 [expr {$x - 0.2}] $line_y($net) [expr {$x + 0.2}] $bar_y
+    contact via1 $x $line_y($net)
+}
+foreach name {mo2_a mo2_b} { gate_bar $name bottom }
+
+# Input lines continue from the cells, and rise to the channel lines
+foreach net {rl rlr} {
+    rect metal2 $right [expr {$line_y($net) - 0.15}] 41.0 [expr {$line_y($net) + 0.15}]
+}
+array set riser_x {rl 20.4 rlr 21.2}
+foreach net {rl rlr} {
+    set x $riser_x($net)
+    rect metal2 [expr {$x - 0.2}] [expr {$p_line($net) - 0.15}] 22.0 [expr {$p_line($net) + 0.15}]
+    contact via2 $x $line_y($net)
+    contact via2 $x $p_line($net)
+    rect metal3 [expr {$x - 0.15}] $line_y($net) [expr {$x + 0.15}] $p_line($net)
+}
+
+# Well, taps and the supply rail
+rect nwell 21.4 1.2 46.2 14.4
+rect nsd 21.7 [expr {$tap_y - 0.21}] 45.9 [expr {$tap_y + 0.21}]
+rect nsc 21.825 [expr {$tap_y - 0.085}] 45.775 [expr {$tap_y + 0.085}]
+rect locali 21.745 [expr {$tap_y - 0.085}] 45.855 [expr {$tap_y + 0.085}]
+rect metal1 21.7 [expr {$tap_y - 0.2}] 45.9 [expr {$tap_y + 0.2}]
+for {set x 22.0} {$x < 45.6} {set x [expr {$x + 1.0}]} {
+    rect viali $x [expr {$tap_y - 0.085}] [expr {$x + 0.17}] [expr {$tap_y + 0.085}]
+}
+pin vdd metal1 22.0 $tap_y
+
+# ----------------------------------------------------------------------------
+# Sense amplifier: latch, resets and clamps
+# ----------------------------------------------------------------------------
+# The latch pair is two units each in the order ABBA between dummies. Gate
+# contacts are above the row and strips leave downward into a channel.
+set latch_w 2.0
+set latch_l 1.0
+set n_top  -2.5
+set n_names {ndummy_left mn1_a mn2_a mn2_b mn1_b ndummy_right}
+set index 0
+foreach name $n_names {
+    set n_x($name) [expr {23.0 + $index * 2.0}]
+    device sky130_fd_pr__nfet_01v8 $name $n_x($name) [expr {$n_top - $latch_w / 2}] $latch_w $latch_l 1 top
+    incr index
+}
+set index 0
+foreach name {mc1 mc2 mr1 mr2} {
+    set n_x($name) [expr {35.0 + $index * 1.5}]
+    device sky130_fd_pr__nfet_01v8 $name $n_x($name) [expr {$n_top - 0.5}] 1.0 0.15 1 top
+    incr index
+}
+
+array set n_line {vss -5.1 out_cell -5.6 out_ref -6.1 rl -6.6 rlr -7.1}
+foreach net {vss out_cell out_ref} {
+    rect metal2 21.6 [expr {$n_line($net) - 0.15}] 40.5 [expr {$n_line($net) + 0.15}]
+}
+foreach net {rl rlr} {
+    rect metal2 [expr {$riser_x($net) - 0.2}] [expr {$n_line($net) - 0.15}] 40.5 [expr {$n_line($net) + 0.15}]
+    contact via2 $riser_x($net) $n_line($net)
+    rect metal3 [expr {$riser_x($net) - 0.15}] $n_line($net) [expr {$riser_x($net) + 0.15}] $line_y($net)
+}
+
+array set n_drain {mn1_a out_cell mn2_a out_ref mn2_b out_ref mn1_b out_cell
+                   mc1 rl mc2 rlr mr1 out_cell mr2 out_ref}
+foreach name [array names n_drain] {
+    if {[string match mn* $name]} { set cut via1 } else { set cut via1n }
+    contact $cut [extend $name 0 [expr {$n_line(vss) - 0.2}]] $n_line(vss)
+    contact $cut [extend $name 1 [expr {$n_line($n_drain($name)) - 0.2}]] $n_line($n_drain($name))
+}
+foreach name {ndummy_left ndummy_right} {
+    rect metal1 [expr {$n_x($name) - 0.76}] $n_top [expr {$n_x($name) + 0.76}] [expr {$n_top + 0.45}]
+    rect metal1 [expr {$n_x($name) - 0.76}] [expr {$n_top - $latch_w}] [expr {$n_x($name) + 0.76}] $n_top
+    contact via1 [extend $name 0 [expr {$n_line(vss) - 0.2}]] $n_line(vss)
+}
+
+# Gate lines above the row: the latch pair crosses over, and the clamps and
+# resets take rd_n and se_n
+array set gate_line {out_cell -0.85 out_ref -1.35 se_n -0.85 rd_n -1.35}
+foreach net {out_cell out_ref} {
+    rect metal2 22.0 [expr {$gate_line($net) - 0.15}] 33.8 [expr {$gate_line($net) + 0.15}]
+}
+rect metal2 34.6 [expr {$gate_line(se_n) - 0.15}] 40.5 [expr {$gate_line(se_n) + 0.15}]
+rect metal2 34.6 [expr {$gate_line(rd_n) - 0.15}] 44.4 [expr {$gate_line(rd_n) + 0.15}]
+
+set gate_y [gate_bar mn1_a top]
+foreach group {{mn1_a mn1_a out_ref} {mn2_a mn2_b out_cell} {mn1_b mn1_b out_ref}
+               {mc1 mc2 rd_n} {mr1 mr2 se_n}} {
+    lassign $group first last net
+    gate_bar $first top
+    gate_bar $last top
+    set reach [expr {[string match mn* $first] ? 0.48 : 0.145}]
+    rect metal1 [expr {$n_x($first) - $reach}] [expr {$gate_y - 0.115}] \
+        [expr {$n_x($last) + $reach}] [expr {$gate_y + 0.115}]
+    set x [expr {($n_x($first) + $n_x($last)) / 2}]
+    rect metal1 [expr {$x - 0.2}] $gate_y [expr {$x + 0.2}] $gate_line($net)
+    contact via1 $x $gate_line($net)
+}
+
+# Latch outputs rise to the mirror channel and fall to the reset and
+# clamp channel
+array set out_x {out_cell 33.8 out_ref 33.1}
+foreach net {out_cell out_ref} {
+    set x $out_x($net)
+    foreach y [list $p_line($net) $gate_line($net) $n_line($net)] {
+        contact via2 $x $y
+    }
+    rect metal3 [expr {$x - 0.15}] $n_line($net) [expr {$x + 0.15}] $p_line($net)
+}
+
+# Read-mode switch gate on rd_n
+set x [expr {($p_x(ms_1) + $p_x(ms_2)) / 2}]
+rect metal1 [expr {$x - 0.2}] $gate_line(rd_n) [expr {$x + 0.2}] $switch_bar
+contact via1 $x $gate_line(rd_n)
+
+# ----------------------------------------------------------------------------
+# Sense amplifier: control inverters and output latch
+# ----------------------------------------------------------------------------
+# Kit cells in one row on their own rails. The row's ground joins the
+# substrate tap and the lower ground rail of the cells, and its supply rises
+# to the mirror channel's vdd line on the right.
+set cell_y -11.9
+array set cell_x {x3 24.0 x4 27.0 tap 30.2 x2 34.0 x1 37.5}
+array set cell_kind {x3 nor2_1 x4 nor2_1 tap tapvpwrvgnd_1 x2 inv_1 x1 inv_1}
+foreach name {x3 x4 tap x2 x1} {
+    box $cell_x($name)um ${cell_y}um $cell_x($name)um ${cell_y}um
+    getcell sky130_fd_sc_hd__$cell_kind($name)
+    identify $name
+}
+rect nwell 21.6 [expr {$cell_y + 1.305}] 45.9 [expr {$cell_y + 2.91}]
+set vgnd $cell_y
+set vpwr [expr {$cell_y + 2.72}]
+rect metal1 20.7 [expr {$vgnd - 0.24}] 41.5 [expr {$vgnd + 0.24}]
+rect metal1 22.0 [expr {$vpwr - 0.24}] 45.7 [expr {$vpwr + 0.24}]
+
+# Substrate tap for the latch row, and the ground ties
+set ptap_y -7.9
+ptap 21.2 45.0 $ptap_y
+rect metal1 20.7 [expr {$ptap_y - 0.2}] 45.2 [expr {$ptap_y + 0.2}]
+for {set x 21.4} {$x < 44.9} {set x [expr {$x + 1.0}]} {
+    rect viali $x [expr {$ptap_y - 0.085}] [expr {$x + 0.17}] [expr {$ptap_y + 0.085}]
+}
+rect metal1 20.7 -12.8 21.1 $ptap_y
+rect metal1 $right -12.8 21.1 -12.4
+rect metal1 21.6 $ptap_y 22.0 $n_line(vss)
+contact via1 21.8 $n_line(vss)
+
+set x 45.5
+contact via1 $x $vpwr
+contact via2 $x $vpwr
+rect metal3 [expr {$x - 0.15}] $vpwr [expr {$x + 0.15}] $p_line(vdd)
+rect metal2 45.0 [expr {$p_line(vdd) - 0.15}] [expr {$x + 0.2}] [expr {$p_line(vdd) + 0.15}]
+contact via2 $x $p_line(vdd)
+
+# Cell pins, from the kit's LEF: mcon onto the pin's own local
+# interconnect, then via1 on a small metal1 pad
+proc pin_via {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    contact via1n $x $y
+}
+
+# rd and se enter on the inverters, whose outputs rise to the gate lines
+foreach {name net} {x1 rd x2 se} {
+    set x [expr {$cell_x($name) + 0.485}]
+    pin_via $x [expr {$cell_y + 1.195}]
+    pin $net metal2 $x [expr {$cell_y + 1.195}]
+}
+foreach {name net} {x1 rd_n x2 se_n} {
+    set x [expr {$cell_x($name) + 0.885}]
+    set y [expr {$cell_y + 2.0}]
+    pin_via $x $y
+    contact via2 $x $y
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $gate_line($net)
+    rect metal2 [expr {$x - 0.225}] [expr {$gate_line($net) - 0.15}] 34.6 [expr {$gate_line($net) + 0.15}]
+    contact via2 $x $gate_line($net)
+}
+
+# Output latch inputs from the latch channel
+foreach {name net} {x3 out_cell x4 out_ref} {
+    set x [expr {$cell_x($name) + 1.12}]
+    set y [expr {$cell_y + 1.2}]
+    pin_via $x $y
+    contact via2 $x $y
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $n_line($net)
+    contact via2 $x $n_line($net)
+}
+
+# Cross-coupled output NOR pair on two metal2 lines below the row: each pin
+# steps aside on metal2 and drops on metal3
+array set out_line {dout -12.55 dout_n -13.05}
+foreach {name pin_x pin_y net side} {
+    x3 0.26 2.0  dout   -0.3
+    x3 0.26 1.2  dout_n -1.0
+    x4 0.26 1.2  dout   -0.3
+    x4 0.68 0.575 dout_n 2.0
+} {
+    set x [expr {$cell_x($name) + $pin_x}]
+    set y [expr {$cell_y + $pin_y}]
+    set drop [expr {$cell_x($name) + $side}]
+    pin_via $x $y
+    rect metal2 [expr {min($x, $drop) - 0.2}] [expr {$y - 0.15}] [expr {max($x, $drop) + 0.2}] [expr {$y + 0.15}]
+    contact via2 $drop $y
+    rect metal3 [expr {$drop - 0.15}] $out_line($net) [expr {$drop + 0.15}] $y
+    contact via2 $drop $out_line($net)
+}
+rect metal2 [expr {$cell_x(x3) - 0.5}] [expr {$out_line(dout) - 0.15}] [expr {$cell_x(x4) - 0.1}] [expr {$out_line(dout) + 0.15}]
+rect metal2 [expr {$cell_x(x3) - 1.2}] [expr {$out_line(dout_n) - 0.15}] [expr {$cell_x(x4) + 2.2}] [expr {$out_line(dout_n) + 0.15}]
+pin dout metal2 [expr {$cell_x(x3) + 1.0}] $out_line(dout)
 
 # ----------------------------------------------------------------------------
 # Output
