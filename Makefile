@@ -19,10 +19,14 @@ LEVELS       := spice/wire_loads.spice spice/column.spice spice/array.spice spic
 OSDI         := build/osdi/mtj.osdi
 KIT_CELLS    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PROBES       := build/stress/save.spice build/stress/pairs.spice
+MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_GDS     := build/layout/read_core.gds
+CORE_LVS     := build/spice/read_core_lvs.spice
 
-.PHONY: all netlist levels rtl osdi probes typ corners core model datasheet test pytest signoff clean
+.PHONY: all netlist levels rtl osdi probes layout typ corners core crossings model datasheet \
+        test pytest signoff clean
 
-all: netlist levels rtl osdi probes
+all: netlist levels rtl osdi probes layout
 
 # ----------------------------------------------------------------------------
 # Schematics to SPICE
@@ -82,6 +86,24 @@ build/rtl/bench_read.vvp: benches/host_read.sv benches/bench_cosim.sv $(RTL)
 	    $(RTL) benches/host_read.sv benches/bench_cosim.sv
 
 # ----------------------------------------------------------------------------
+# Read core layout and its LVS netlist
+# ----------------------------------------------------------------------------
+layout: $(CORE_GDS) $(CORE_LVS)
+
+# Magic exits 0 even when the script stops on an error, so the GDS is removed
+# first and its absence fails the rule.
+$(CORE_GDS): layout/read_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/read_core.tcl > build/layout/read_core.log 2>&1
+	@grep -E '^drc_errors' build/layout/read_core.log
+	@test -s $@ || { echo "magic wrote no GDS, see build/layout/read_core.log"; exit 1; }
+
+$(CORE_LVS): build/spice/sense_amp.spice build/spice/storage_cell.spice \
+             build/spice/reference_cell.spice build/spice/read_core.spice
+	cat $^ > $@
+
+# ----------------------------------------------------------------------------
 # User targets
 # ----------------------------------------------------------------------------
 typ: all
@@ -93,13 +115,20 @@ corners: all
 	done
 	signoff sim $(CONFIG) offset --samples 30
 
+core: all
+	signoff run signoff/jewra_core.toml
+
 test: all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first fails, and either failing fails
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/jewra_core.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
