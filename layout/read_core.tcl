@@ -302,29 +302,31 @@ foreach net {x0 xp xap x1} {
 set mirror_w    8.0
 set mirror_l    1.0
 set p_y         6.0
-set p_pitch     2.0
+set p_pitch     [expr {$mirror_l + 1.0}]
 set p_names {pdummy_left md1_a mo1_a md2_a mo2_a mo2_b md2_b mo1_b md1_b pdummy_right}
 set index 0
 foreach name $p_names {
-    set p_x($name) [expr {22.5 + $index * $p_pitch}]
+    set p_x($name) [expr {22.0 + $mirror_l / 2 + $index * $p_pitch}]
     device sky130_fd_pr__pfet_01v8_lvt $name $p_x($name) $p_y $mirror_w $mirror_l 1 bottom
     incr index
 }
+set switch_left [expr {$p_x(pdummy_right) + $p_pitch / 2 + 1.0}]
+set sa_end [expr {$switch_left + 3 * 1.1 + 0.6}]
+
 # The switch is four single fingers, because the kit's generator alternates
 # gate contacts between the two ends on a multi-finger device this short.
 set switch_names {ms_0 ms_1 ms_2 ms_3}
 set index 0
 foreach name $switch_names {
-    set p_x($name) [expr {42.5 + $index * 1.1}]
+    set p_x($name) [expr {$switch_left + $index * 1.1}]
     device sky130_fd_pr__pfet_01v8_hvt $name $p_x($name) $p_y 8.0 0.15 1 bottom
     incr index
 }
 
 array set p_line {rl 10.6 out_cell 11.1 rlr 11.6 out_ref 12.1 tail 12.6 vdd 13.1}
 set sa_left  20.3
-set sa_right 46.0
 foreach net {rl rlr out_cell out_ref tail vdd} {
-    rect metal2 22.0 [expr {$p_line($net) - 0.15}] 46.3 [expr {$p_line($net) + 0.15}]
+    rect metal2 22.0 [expr {$p_line($net) - 0.15}] [expr {$sa_end + 0.3}] [expr {$p_line($net) + 0.15}]
 }
 
 array set p_drain {md1_a rl mo1_a out_cell md2_a rlr mo2_a out_ref
@@ -336,8 +338,9 @@ foreach name [array names p_drain] {
 # Dummies and switch sources run on up into the tap rail
 set tap_y 13.9
 foreach name {pdummy_left pdummy_right} {
-    rect metal1 [expr {$p_x($name) - 0.76}] [expr {$p_y - $mirror_w / 2 - 0.45}] \
-        [expr {$p_x($name) + 0.76}] [expr {$p_y + $mirror_w / 2}]
+    set cover [expr {$mirror_l / 2 + 0.26}]
+    rect metal1 [expr {$p_x($name) - $cover}] [expr {$p_y - $mirror_w / 2 - 0.45}] \
+        [expr {$p_x($name) + $cover}] [expr {$p_y + $mirror_w / 2}]
     contact via1 [extend $name 0 $tap_y] $p_line(vdd)
     extend $name 1 $tap_y
 }
@@ -364,7 +367,7 @@ foreach name {mo2_a mo2_b} { gate_bar $name bottom }
 
 # Input lines continue from the cells, and rise to the channel lines
 foreach net {rl rlr} {
-    rect metal2 $right [expr {$line_y($net) - 0.15}] 41.0 [expr {$line_y($net) + 0.15}]
+    rect metal2 $right [expr {$line_y($net) - 0.15}] [expr {$p_x(md1_b) + 0.5}] [expr {$line_y($net) + 0.15}]
 }
 array set riser_x {rl 20.4 rlr 21.2}
 foreach net {rl rlr} {
@@ -376,12 +379,12 @@ foreach net {rl rlr} {
 }
 
 # Well, taps and the supply rail
-rect nwell 21.4 1.2 46.2 14.4
-rect nsd 21.7 [expr {$tap_y - 0.21}] 45.9 [expr {$tap_y + 0.21}]
-rect nsc 21.825 [expr {$tap_y - 0.085}] 45.775 [expr {$tap_y + 0.085}]
-rect locali 21.745 [expr {$tap_y - 0.085}] 45.855 [expr {$tap_y + 0.085}]
-rect metal1 21.7 [expr {$tap_y - 0.2}] 45.9 [expr {$tap_y + 0.2}]
-for {set x 22.0} {$x < 45.6} {set x [expr {$x + 1.0}]} {
+rect nwell 21.4 1.2 [expr {$sa_end + 0.5}] 14.4
+rect nsd 21.7 [expr {$tap_y - 0.21}] [expr {$sa_end + 0.2}] [expr {$tap_y + 0.21}]
+rect nsc 21.825 [expr {$tap_y - 0.085}] [expr {$sa_end + 0.075}] [expr {$tap_y + 0.085}]
+rect locali 21.745 [expr {$tap_y - 0.085}] [expr {$sa_end + 0.155}] [expr {$tap_y + 0.085}]
+rect metal1 21.7 [expr {$tap_y - 0.2}] [expr {$sa_end + 0.2}] [expr {$tap_y + 0.2}]
+for {set x 22.0} {$x < $sa_end - 0.1} {set x [expr {$x + 1.0}]} {
     rect viali $x [expr {$tap_y - 0.085}] [expr {$x + 0.17}] [expr {$tap_y + 0.085}]
 }
 pin vdd metal1 22.0 $tap_y
@@ -426,8 +429,9 @@ foreach name [array names n_drain] {
     contact $cut [extend $name 1 [expr {$n_line($n_drain($name)) - 0.2}]] $n_line($n_drain($name))
 }
 foreach name {ndummy_left ndummy_right} {
-    rect metal1 [expr {$n_x($name) - 0.76}] $n_top [expr {$n_x($name) + 0.76}] [expr {$n_top + 0.45}]
-    rect metal1 [expr {$n_x($name) - 0.76}] [expr {$n_top - $latch_w}] [expr {$n_x($name) + 0.76}] $n_top
+    set cover [expr {$latch_l / 2 + 0.26}]
+    rect metal1 [expr {$n_x($name) - $cover}] $n_top [expr {$n_x($name) + $cover}] [expr {$n_top + 0.45}]
+    rect metal1 [expr {$n_x($name) - $cover}] [expr {$n_top - $latch_w}] [expr {$n_x($name) + $cover}] $n_top
     contact via1 [extend $name 0 [expr {$n_line(vss) - 0.2}]] $n_line(vss)
 }
 
@@ -438,7 +442,7 @@ foreach net {out_cell out_ref} {
     rect metal2 22.0 [expr {$gate_line($net) - 0.15}] 33.8 [expr {$gate_line($net) + 0.15}]
 }
 rect metal2 34.6 [expr {$gate_line(se_n) - 0.15}] 40.5 [expr {$gate_line(se_n) + 0.15}]
-rect metal2 34.6 [expr {$gate_line(rd_n) - 0.15}] 44.4 [expr {$gate_line(rd_n) + 0.15}]
+rect metal2 34.6 [expr {$gate_line(rd_n) - 0.15}] [expr {($p_x(ms_1) + $p_x(ms_2)) / 2 + 0.25}] [expr {$gate_line(rd_n) + 0.15}]
 
 set gate_y [gate_bar mn1_a top]
 foreach group {{mn1_a mn1_a out_ref} {mn2_a mn2_b out_cell} {mn1_b mn1_b out_ref}
@@ -484,11 +488,11 @@ foreach name {x3 x4 tap x2 x1} {
     getcell sky130_fd_sc_hd__$cell_kind($name)
     identify $name
 }
-rect nwell 21.6 [expr {$cell_y + 1.305}] 45.9 [expr {$cell_y + 2.91}]
+rect nwell 21.6 [expr {$cell_y + 1.305}] [expr {$sa_end + 0.2}] [expr {$cell_y + 2.91}]
 set vgnd $cell_y
 set vpwr [expr {$cell_y + 2.72}]
 rect metal1 20.7 [expr {$vgnd - 0.24}] 41.5 [expr {$vgnd + 0.24}]
-rect metal1 22.0 [expr {$vpwr - 0.24}] 45.7 [expr {$vpwr + 0.24}]
+rect metal1 22.0 [expr {$vpwr - 0.24}] $sa_end [expr {$vpwr + 0.24}]
 
 # Substrate tap for the latch row, and the ground ties
 set ptap_y -7.9
@@ -502,11 +506,10 @@ rect metal1 $right -12.8 21.1 -12.4
 rect metal1 21.6 $ptap_y 22.0 $n_line(vss)
 contact via1 21.8 $n_line(vss)
 
-set x 45.5
+set x [expr {$sa_end - 0.2}]
 contact via1 $x $vpwr
 contact via2 $x $vpwr
 rect metal3 [expr {$x - 0.15}] $vpwr [expr {$x + 0.15}] $p_line(vdd)
-rect metal2 45.0 [expr {$p_line(vdd) - 0.15}] [expr {$x + 0.2}] [expr {$p_line(vdd) + 0.15}]
 contact via2 $x $p_line(vdd)
 
 # Cell pins, from the kit's LEF: mcon onto the pin's own local
