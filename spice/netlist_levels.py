@@ -83,6 +83,11 @@ def pass_params():
 # ----------------------------------------------------------------------------
 # Column
 # ----------------------------------------------------------------------------
+# One M2 finger of the storage cell (W 3, L 1.5), gate and source grounded,
+# with the diffusion areas and perimeters of the kit's xschem symbol
+DUMMY_FINGER = ("sky130_fd_pr__nfet_01v8 l=1.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 "
+                "ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1")
+
 def column():
     header = (f".subckt column {ports('wla', ALL_ROWS)} {ports('wlb', ALL_ROWS)} "
               f"{ports('rsla', ALL_ROWS)} {ports('rslb', ALL_ROWS)} "
@@ -100,7 +105,7 @@ def column():
     out.append("")
 
     out.append("* read core: rows 0 and 1, both references, sense amplifier")
-    out.append(wrap("xcore rl1 rlr x0 x1 x16 x17 sl1 wlm0 wlm1 wlm16 wlm17 "
+    out.append(wrap("xcore rl1 rlr1 x0 x1 x16 x17 sl1 wlm0 wlm1 wlm16 wlm17 "
                     "rslm0 rslm1 rslm16 rslm17 rd se dout vdd vss read_core"))
     out.append("xjunction0 bl1 x0 mtj rp={rp} rap={rap} state0={s0}")
     out.append("xjunction1 bl1 x1 mtj rp={rp} rap={rap} state0={s1}")
@@ -109,20 +114,26 @@ def column():
     out.append("cbl1 bl1 vss {4 * c_bl_seg}")
     out.append("csl1 sl1 vss {4 * c_bl_seg}")
     out.append("crl1 rl1 vss {4 * c_rl_seg}")
-    out.append("crlr rlr vss {2 * c_rl_seg}")
+    out.append("crlr1 rlr1 vss {4 * c_rl_seg}")
     out.append("")
 
     out.append("* storage rows above the core")
+    out.append("* rlr runs beside rl, and each row adds two off M2 fingers to it, so the")
+    out.append("* two sense inputs carry the same drains and line")
     for row in range(2, ROWS):
         below = row - 1
         out.append(f"rbl{row} bl{below} bl{row} {{r_bl_seg}}")
         out.append(f"rsl{row} sl{below} sl{row} {{r_bl_seg}}")
         out.append(f"rrl{row} rl{below} rl{row} {{r_rl_seg}}")
+        out.append(f"rrlr{row} rlr{below} rlr{row} {{r_rl_seg}}")
         out.append(f"cbl{row} bl{row} vss {{c_bl_seg}}")
         out.append(f"csl{row} sl{row} vss {{c_bl_seg}}")
         out.append(f"crl{row} rl{row} vss {{c_rl_seg}}")
+        out.append(f"crlr{row} rlr{row} vss {{c_rl_seg}}")
         out.append(f"xcell{row} x{row} sl{row} wlm{row} rl{row} rslm{row} vss storage_cell")
         out.append(f"xjunction{row} bl{row} x{row} mtj rp={{rp}} rap={{rap}} state0={{s{row}}}")
+        for finger in "ab":
+            out.append(wrap(f"xload{row}{finger} rlr{row} vss vss vss {DUMMY_FINGER}"))
     out.append("")
 
     out.append("* row lines across this column, tapped at the middle")

@@ -38,6 +38,19 @@ C {lab_pin.sym} 140 -180 0 0 {name=l21 lab=wlap}
 C {lab_pin.sym} 140 -160 0 0 {name=l22 lab=rlr}
 C {lab_pin.sym} 140 -140 0 0 {name=l23 lab=rslap}
 C {lab_pin.sym} 140 -120 0 0 {name=l24 lab=vss}
+T {rlr load} 400 -280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MLA W=3 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 1 {name=l32 lab=rlr}
+C {lab_pin.sym} 420 -170 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 420 -200 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 380 -200 0 0 {name=l35 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MLB W=3 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=l36 lab=rlr}
+C {lab_pin.sym} 620 -170 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 620 -200 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 580 -200 0 0 {name=l39 lab=vss}
+T {Two off M2 fingers, so rlr carries four drains
+like rl (two storage cells) and the pair stays matched} 440 -260 0 0 0.15 0.15 {}
 T {Sense amplifier} -100 -40 0 0 0.3 0.3 {}
 C {sense_amp.sym} 0 0 0 0 {name=xsense}
 C {lab_pin.sym} -60 20 0 0 {name=l25 lab=rl}

@@ -15,63 +15,51 @@ C {lab_pin.sym} -260 -460 0 1 {name=l2 lab=rd_n}
 C {sky130_stdcells/inv_1.sym} -300 -400 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -340 -400 0 0 {name=l3 lab=se}
 C {lab_pin.sym} -260 -400 0 1 {name=l4 lab=se_n}
-T {Input diodes and mirrors} -100 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MS1 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -470 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 20 -410 0 1 {name=l6 lab=tail_cell}
-C {lab_pin.sym} 20 -440 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} -20 -440 0 0 {name=l8 lab=rd_n}
-T {Read-mode switch, about 5 mV at 60 uA} 60 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=MD1 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -370 0 1 {name=l9 lab=tail_cell}
+T {Read-mode switch} 200 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -560 0 0 {name=MS W=32 L=0.15 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 320 -590 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 320 -530 0 1 {name=l6 lab=tail}
+C {lab_pin.sym} 320 -560 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 280 -560 0 0 {name=l8 lab=rd_n}
+T {One switch feeds all four mirror devices, so their sources
+sit at one voltage. hvt, because lvt switches leak about
+0.65 uA/um at ff_hot. About 40 mV at 210 uA, sf_cold} 360 -580 0 0 0.15 0.15 {}
+T {Input diodes and mirrors} -100 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=MD1 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -370 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 20 -310 0 1 {name=l10 lab=rl}
 C {lab_pin.sym} 20 -340 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -20 -340 0 0 {name=l12 lab=rl}
-T {Low-threshold diode, so the input sits above
-V_b minus the NMOS threshold at 1.62 V} 60 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -440 0 0 {name=MS2 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -470 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 220 -410 0 1 {name=l14 lab=top_cell}
-C {lab_pin.sym} 220 -440 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 180 -440 0 0 {name=l16 lab=se_n}
-T {Same as the read-mode switch, so both drops match} 260 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 0 {name=MO1 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -370 0 1 {name=l17 lab=top_cell}
-C {lab_pin.sym} 220 -310 0 1 {name=l18 lab=out_cell}
-C {lab_pin.sym} 220 -340 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 180 -340 0 0 {name=l20 lab=rl}
-T {Unity mirror, on only while se is high} 260 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MC1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l21 lab=rl}
-C {lab_pin.sym} 20 -170 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 20 -200 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} -20 -200 0 0 {name=l24 lab=rd_n}
-T {Clamp outside read mode} 60 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -440 0 0 {name=MS3 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -470 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 420 -410 0 1 {name=l26 lab=tail_ref}
-C {lab_pin.sym} 420 -440 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 380 -440 0 0 {name=l28 lab=rd_n}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=MD2 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -370 0 1 {name=l29 lab=tail_ref}
-C {lab_pin.sym} 420 -310 0 1 {name=l30 lab=rlr}
-C {lab_pin.sym} 420 -340 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 380 -340 0 0 {name=l32 lab=rlr}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -440 0 0 {name=MS4 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -470 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 620 -410 0 1 {name=l34 lab=top_ref}
-C {lab_pin.sym} 620 -440 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 580 -440 0 0 {name=l36 lab=se_n}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -340 0 0 {name=MO2 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -370 0 1 {name=l37 lab=top_ref}
-C {lab_pin.sym} 620 -310 0 1 {name=l38 lab=out_ref}
-C {lab_pin.sym} 620 -340 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 580 -340 0 0 {name=l40 lab=rlr}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MC2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l41 lab=rlr}
-C {lab_pin.sym} 420 -170 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 420 -200 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 380 -200 0 0 {name=l44 lab=rd_n}
+T {Low threshold and W/L 16, so rl stays near 0.58 V at
+sf_cold and idle M2s stay off below V_b} 60 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 0 {name=MO1 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -370 0 1 {name=l13 lab=tail}
+C {lab_pin.sym} 220 -310 0 1 {name=l14 lab=out_cell}
+C {lab_pin.sym} 220 -340 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 180 -340 0 0 {name=l16 lab=rl}
+T {Unity mirror, on for all of read mode, so
+no source step reaches rl at sense enable} 260 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=MD2 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -370 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} 420 -310 0 1 {name=l18 lab=rlr}
+C {lab_pin.sym} 420 -340 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 380 -340 0 0 {name=l20 lab=rlr}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -340 0 0 {name=MO2 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -370 0 1 {name=l21 lab=tail}
+C {lab_pin.sym} 620 -310 0 1 {name=l22 lab=out_ref}
+C {lab_pin.sym} 620 -340 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 580 -340 0 0 {name=l24 lab=rlr}
+T {Clamps outside read mode} -100 -240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=MC1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 1 {name=l25 lab=rl}
+C {lab_pin.sym} 20 -150 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 20 -180 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} -20 -180 0 0 {name=l28 lab=rd_n}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MC2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -210 0 1 {name=l29 lab=rlr}
+C {lab_pin.sym} 420 -150 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 420 -180 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 380 -180 0 0 {name=l32 lab=rd_n}
 T {Latch} -100 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MN1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l45 lab=out_cell}
@@ -89,7 +77,8 @@ C {lab_pin.sym} 220 70 0 1 {name=l53 lab=out_cell}
 C {lab_pin.sym} 220 130 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 180 100 0 0 {name=l56 lab=se_n}
-T {Reset while se is low} 260 80 0 0 0.15 0.15 {}
+T {Reset while se is low; the mirrored
+currents flow here until sense enable} 260 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MR2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l57 lab=out_ref}
 C {lab_pin.sym} 620 130 0 1 {name=l58 lab=vss}
