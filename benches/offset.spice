@@ -1,12 +1,15 @@
 JEWRA offset: read-path input offset over the worst separation
 * ============================================================================
 * offset.spice
-* Read-path trip current over separation, one mismatch sample
+* Read-path trip current over the worst separation, one sample
 * ============================================================================
 
-.include $ROOT/benches/mtj.spice
+.param r_cell     = 3.75k
+.param r_ref      = 2.5k
+.param cell_state = 0
 
-.param r_cell = 2.5k
+.include $ROOT/benches/mtj.spice
+.include $ROOT/spice/wire_loads.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bench bias
@@ -18,9 +21,13 @@ Rvb    vb_src vb 10
 Iird   vdd    ird_src 30u
 Rird   ird_src ird 1k
 
-* Trip current into rl, from a source with 1 MOhm in parallel
+* Reads the kit's mismatch switch, so that the run can return to it
+Vmismatch mismatch_flag 0 {MC_MM_SWITCH}
+Rmismatch mismatch_flag 0 1meg
+
+* Trip current into rl, from a source with 1 GOhm in parallel
 Iinject 0 inject 0
-Rshunt  inject 0 1meg
+Rshunt  inject 0 1g
 Rinject inject rl 1k
 
 * ----------------------------------------------------------------------------
@@ -43,74 +50,150 @@ xdrive_se  se_in  se  vdd drive
 * ----------------------------------------------------------------------------
 * Read bias, row drivers and write driver
 * ----------------------------------------------------------------------------
-* One reference driver serves both reference rows. In one column its rsl
-* stage carries a single full cell current, as in the array.
 xbias  ird on wlr vdd vddh 0 read_bias
-xrow0  on on on wlr wl0   rsl0   vdd vddh 0 wordline_driver
-xrowr  on on on wlr wlref rslref vdd vddh 0 wordline_driver_ref
+xrow0  on on on wlr wl0  rsl0_drive  vdd vddh 0 wordline_driver
+xrowp  on on on wlr wlp  rslp_drive  vdd vddh 0 wordline_driver_ref
+xrowap on on on wlr wlap rslap_drive vdd vddh 0 wordline_driver_ref
 xwrite off off on vb bl sl vdd 0 write_driver
 
-Cwl0   wl0   0 0.45p
-Cwlref wlref 0 0.9p
+* Each word line carries 16 M1 gates and its wire
+Cwl0   wl0  0 0.45p
+Cwlp   wlp  0 0.45p
+Cwlap  wlap 0 0.45p
+
+* The other 15 columns hold the same word, so each selected rsl driver
+* carries 16 times this column's current, as in the array.
+Vsense0    rsl0  rsl0_drive  0
+Vsensep    rslp  rslp_drive  0
+Vsenseap   rslap rslap_drive 0
+Fcolumns0  0 rsl0_drive  Vsense0  15
+Fcolumnsp  0 rslp_drive  Vsensep  15
+Fcolumnsap 0 rslap_drive Vsenseap 15
 
 * ----------------------------------------------------------------------------
 * Junctions and read core
 * ----------------------------------------------------------------------------
 * Row 1 is idle, with its word line grounded and its rsl at VDD.
-xj0  bl x0  mtj rp={r_cell} rap={r_cell} state0=0
-xj1  bl x1  mtj rp=2.5k rap=5k state0=1
-xjp  bl xp  mtj rp=2.5k rap=5k state0=0
+xj0  bl x0  mtj rp={r_cell} rap=5k state0={cell_state}
+xj1  bl x1  mtj rp=2.5k rap=5k state0={1 - cell_state}
+xjp  bl xp  mtj rp={r_ref} rap=5k state0=0
 xjap bl xap mtj rp=2.5k rap=5k state0=1
 
-xcore rl rlr x0 x1 xp xap sl wl0 0 wlref wlref rsl0 vdd rslref rslref on se dout vdd 0 read_core
-Crl  rl  0 60f
-Crlr rlr 0 10f
+xcore rl rlr x0 x1 xp xap sl wl0 0 wlp wlap rsl0 vdd rslp rslap on se dout vdd 0 read_core
 xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* Loads of rows 2 to 15, as in the column
+* ----------------------------------------------------------------------------
+* An idle cell's X sits at V_b, with its M1 off and its rsl at VDD. Each row
+* puts two off M2 fingers on rlr, and both lines are 18 segments long.
+xidle2  vb sl 0 rl vdd 0 storage_cell
+xidle3  vb sl 0 rl vdd 0 storage_cell
+xidle4  vb sl 0 rl vdd 0 storage_cell
+xidle5  vb sl 0 rl vdd 0 storage_cell
+xidle6  vb sl 0 rl vdd 0 storage_cell
+xidle7  vb sl 0 rl vdd 0 storage_cell
+xidle8  vb sl 0 rl vdd 0 storage_cell
+xidle9  vb sl 0 rl vdd 0 storage_cell
+xidle10 vb sl 0 rl vdd 0 storage_cell
+xidle11 vb sl 0 rl vdd 0 storage_cell
+xidle12 vb sl 0 rl vdd 0 storage_cell
+xidle13 vb sl 0 rl vdd 0 storage_cell
+xidle14 vb sl 0 rl vdd 0 storage_cell
+xidle15 vb sl 0 rl vdd 0 storage_cell
+.subckt rlr_load rlr vss
+xa rlr vss vss vss sky130_fd_pr__nfet_01v8 l=1.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58
++ ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+xb rlr vss vss vss sky130_fd_pr__nfet_01v8 l=1.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58
++ ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+xload2  rlr 0 rlr_load
+xload3  rlr 0 rlr_load
+xload4  rlr 0 rlr_load
+xload5  rlr 0 rlr_load
+xload6  rlr 0 rlr_load
+xload7  rlr 0 rlr_load
+xload8  rlr 0 rlr_load
+xload9  rlr 0 rlr_load
+xload10 rlr 0 rlr_load
+xload11 rlr 0 rlr_load
+xload12 rlr 0 rlr_load
+xload13 rlr 0 rlr_load
+xload14 rlr 0 rlr_load
+xload15 rlr 0 rlr_load
+Crl  rl  0 {18 * c_rl_seg}
+Crlr rlr 0 {18 * c_rl_seg}
 
 .control
 set num_threads=1
+op
+let mismatch = v(mismatch_flag)
+set mismatch = $&mismatch
 
 * ----------------------------------------------------------------------------
-* Separation of this sample
+* Worst separation and mid-point current of the corner, mismatch off
 * ----------------------------------------------------------------------------
+* A sample's own separation holds its own offset, which the trip current
+* already counts, so both are taken without mismatch in the same run. The
+* worst P read has the cell's R_P at +3 sigma and the P reference's at -3
+* sigma, and the worst AP read has the P reference's at +3 sigma (3 % each).
 * Results are kept in control variables, because every analysis opens a new
 * plot and hides the vectors of the last one.
-op
-let cell = @m.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-let reference = @m.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-let value = cell - reference
-set sep_p = $&value
-alterparam r_cell = 5k
-reset
-op
-let cell = @m.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-let reference = @m.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-let value = reference - cell
-set sep_ap = $&value
-set separation = $sep_p
-if $sep_ap lt $sep_p
-  set separation = $sep_ap
+alterparam MC_MM_SWITCH = 0
+set separation = 1
+foreach corner_case 0 1
+  if $corner_case = 0
+    alterparam cell_state = 0
+    alterparam r_cell = 2.725k
+    alterparam r_ref = 2.275k
+  else
+    alterparam cell_state = 1
+    alterparam r_cell = 2.5k
+    alterparam r_ref = 2.725k
+  end
+  reset
+  op
+  let cell = i(vsense0)
+  let reference = i(vsensep) + i(vsenseap)
+  let margin = (1 - 2 * $corner_case) * (cell - reference)
+  let margin_ua = margin * 1e6
+  if $corner_case = 0
+    echo "sep_p_ua = $&margin_ua"
+  else
+    echo "sep_ap_ua = $&margin_ua"
+  end
+  set margin = $&margin
+  if $margin lt $separation
+    set separation = $margin
+  end
 end
 if $separation le 0
-  echo "ERROR: no separation in this sample"
+  echo "ERROR: no separation at this corner"
   quit 1
 end
 
+alterparam cell_state = 0
+alterparam r_cell = 3.75k
+alterparam r_ref = 2.5k
+reset
+op
+let centre = i(vsense0) - i(vsensep) - i(vsenseap)
+set centre = $&centre
+
 * ----------------------------------------------------------------------------
-* Trip current by bisection, junction at mid-point
+* Trip current of this sample by bisection, junction at mid-point
 * ----------------------------------------------------------------------------
 * Injected current lowers the current that the sense amplifier sees on rl,
 * so the low end reads P (dout 0) and the high end reads AP (dout 1). The
-* bracket is centred on the difference of the two diode currents, and it is
-* wide enough to hold the latch and switch offsets too: +-12.8 uA, about
-* seven sigma of the trip current, halved nine times to 0.05 uA. The decision is read
-* from the latch nodes, which split well before dout settles.
-alterparam r_cell = 3.75k
+* bracket is centred on this sample's difference of cell and reference
+* current, +-12.8 uA, halved nine times to 0.05 uA. The decision is read from
+* the latch nodes, which split well before dout settles.
+alterparam MC_MM_SWITCH = $mismatch
 reset
 op
-let centre = @m.xcore.xsense.xmd1.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xcore.xsense.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]
-let low = centre - 12.8u
-let high = centre + 12.8u
+let middle = i(vsense0) - i(vsensep) - i(vsenseap)
+let low = middle - 12.8u
+let high = middle + 12.8u
 set low = $&low
 set high = $&high
 set start_low = $low
@@ -121,7 +204,7 @@ repeat 9
   let middle = ($low + $high) / 2
   set middle = $&middle
   alter iinject dc = $middle
-  tran 50p 1.6n
+  tran 50p 1.6n 0 200p
   let last = length(time) - 1
   let split = v(xcore.xsense.out_ref)[last] - v(xcore.xsense.out_cell)[last]
   if split gt 0
@@ -136,11 +219,19 @@ if $low eq $start_low or $high eq $start_high
   quit 1
 end
 
-let trip = ($low + $high) / 2
+* ----------------------------------------------------------------------------
+* Offset against the reference
+* ----------------------------------------------------------------------------
+* Without offset the trip current equals the mid-point cell current less the
+* reference current, so the offset is the trip current less that nominal
+* difference. It is positive when the read leans toward P.
+let trip = ($low + $high) / 2 - $centre
 let offset_over_sep = trip / $separation
 let separation_ua = $separation * 1e6
+let centre_ua = $centre * 1e6
 let trip_ua = trip * 1e6
 echo "separation_ua = $&separation_ua"
+echo "centre_ua = $&centre_ua"
 echo "trip_ua = $&trip_ua"
 echo "offset_over_sep = $&offset_over_sep"
 .endc
