@@ -54,7 +54,7 @@ xbias  ird on wlr vdd vddh 0 read_bias
 xrow0  on on on wlr wl0  rsl0_drive  vdd vddh 0 wordline_driver
 xrowp  on on on wlr wlp  rslp_drive  vdd vddh 0 wordline_driver_ref
 xrowap on on on wlr wlap rslap_drive vdd vddh 0 wordline_driver_ref
-xwrite off off on vb bl sl vdd 0 write_driver
+xwrite off off on vb_column bl sl vdd 0 write_driver
 
 * Each word line carries 16 M1 gates and its wire
 Cwl0   wl0  0 0.45p
@@ -62,13 +62,23 @@ Cwlp   wlp  0 0.45p
 Cwlap  wlap 0 0.45p
 
 * The other 15 columns hold the same word, so each selected rsl driver
-* carries 16 times this column's current, as in the array.
-Vsense0    rsl0  rsl0_drive  0
-Vsensep    rslp  rslp_drive  0
-Vsenseap   rslap rslap_drive 0
+* carries 16 times this column's current, as in the array. This column is the
+* last one on each rsl line, whose tap sits 135.5 segments' drop above the
+* driver at one column's current.
+Vsense0    rsl0    rsl0_tap    0
+Vsensep    rslp    rslp_tap    0
+Vsenseap   rslap   rslap_tap   0
+Rstrap0    rsl0_tap  rsl0_drive  {135.5 * r_rsl_seg}
+Rstrapp    rslp_tap  rslp_drive  {135.5 * r_rslref_seg}
+Rstrapap   rslap_tap rslap_drive {135.5 * r_rslref_seg}
 Fcolumns0  0 rsl0_drive  Vsense0  15
 Fcolumnsp  0 rslp_drive  Vsensep  15
 Fcolumnsap 0 rslap_drive Vsenseap 15
+
+* V_b feeds 16 columns through the bench source and the line in the same way.
+Rvbline    vb        vb_tap    {135.5 * r_vb_seg}
+Vsensevb   vb_tap    vb_column 0
+Fcolumnsvb vb        0         Vsensevb 15
 
 * ----------------------------------------------------------------------------
 * Junctions and read core
@@ -85,22 +95,23 @@ xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 * Loads of rows 2 to 15, as in the column
 * ----------------------------------------------------------------------------
-* An idle cell's X sits at V_b, with its M1 off and its rsl at VDD. Each row
-* puts two off M2 fingers on rlr, and both lines are 18 segments long.
-xidle2  vb sl 0 rl vdd 0 storage_cell
-xidle3  vb sl 0 rl vdd 0 storage_cell
-xidle4  vb sl 0 rl vdd 0 storage_cell
-xidle5  vb sl 0 rl vdd 0 storage_cell
-xidle6  vb sl 0 rl vdd 0 storage_cell
-xidle7  vb sl 0 rl vdd 0 storage_cell
-xidle8  vb sl 0 rl vdd 0 storage_cell
-xidle9  vb sl 0 rl vdd 0 storage_cell
-xidle10 vb sl 0 rl vdd 0 storage_cell
-xidle11 vb sl 0 rl vdd 0 storage_cell
-xidle12 vb sl 0 rl vdd 0 storage_cell
-xidle13 vb sl 0 rl vdd 0 storage_cell
-xidle14 vb sl 0 rl vdd 0 storage_cell
-xidle15 vb sl 0 rl vdd 0 storage_cell
+* An idle cell's X sits at the bit line, with its M1 off and its rsl at VDD.
+* Each row puts two off M2 fingers on rlr, and both lines are 18 segments
+* long.
+xidle2  bl sl 0 rl vdd 0 storage_cell
+xidle3  bl sl 0 rl vdd 0 storage_cell
+xidle4  bl sl 0 rl vdd 0 storage_cell
+xidle5  bl sl 0 rl vdd 0 storage_cell
+xidle6  bl sl 0 rl vdd 0 storage_cell
+xidle7  bl sl 0 rl vdd 0 storage_cell
+xidle8  bl sl 0 rl vdd 0 storage_cell
+xidle9  bl sl 0 rl vdd 0 storage_cell
+xidle10 bl sl 0 rl vdd 0 storage_cell
+xidle11 bl sl 0 rl vdd 0 storage_cell
+xidle12 bl sl 0 rl vdd 0 storage_cell
+xidle13 bl sl 0 rl vdd 0 storage_cell
+xidle14 bl sl 0 rl vdd 0 storage_cell
+xidle15 bl sl 0 rl vdd 0 storage_cell
 .subckt rlr_load rlr vss
 xa rlr vss vss vss sky130_fd_pr__nfet_01v8 l=1.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58
 + ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
@@ -129,6 +140,8 @@ set num_threads=1
 op
 let mismatch = v(mismatch_flag)
 set mismatch = $&mismatch
+let middle = i(vsense0) - i(vsensep) - i(vsenseap)
+set middle = $&middle
 
 * ----------------------------------------------------------------------------
 * Worst separation and mid-point current of the corner, mismatch off
@@ -187,13 +200,12 @@ set centre = $&centre
 * so the low end reads P (dout 0) and the high end reads AP (dout 1). The
 * bracket is centred on this sample's difference of cell and reference
 * current, +-12.8 uA, halved nine times to 0.05 uA. The decision is read from
-* the latch nodes, which split well before dout settles.
+* the latch nodes, which split well before dout settles. The first operating
+* point of the run gave this sample's difference.
 alterparam MC_MM_SWITCH = $mismatch
 reset
-op
-let middle = i(vsense0) - i(vsensep) - i(vsenseap)
-let low = middle - 12.8u
-let high = middle + 12.8u
+let low = $middle - 12.8u
+let high = $middle + 12.8u
 set low = $&low
 set high = $&high
 set start_low = $low
@@ -204,7 +216,7 @@ repeat 9
   let middle = ($low + $high) / 2
   set middle = $&middle
   alter iinject dc = $middle
-  tran 50p 1.6n 0 200p
+  tran 50p 1.2n 0 200p
   let last = length(time) - 1
   let split = v(xcore.xsense.out_ref)[last] - v(xcore.xsense.out_cell)[last]
   if split gt 0

@@ -116,13 +116,25 @@ foreach state 0 1
   save @m.xjewra.xarray.xcolumn14.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn14.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
   save @m.xjewra.xarray.xcolumn15.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn15.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
   save @m.xjewra.xarray.xcolumn15.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn15.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save v(se) v(vdd)
+  save v(se) v(vdd) v(xjewra.wlr)
   tran 50p 18n
 
   * currents at the sense-enable instant
   let half = v(vdd)[0] / 2
   let sense = 1
   meas tran sense when v(se)=$&half rise=1
+
+  * wlr before the access and at sense enable, as droops in mV
+  let wlr_before = 0
+  let wlr_sense = 0
+  let wlr_lowest = 0
+  meas tran wlr_before find v(xjewra.wlr) at=11.9n
+  meas tran wlr_sense  find v(xjewra.wlr) at=$&sense
+  meas tran wlr_lowest min v(xjewra.wlr) from=12n to=$&sense
+  let droop_mv = (wlr_before - wlr_sense) * 1000
+  let dip_mv = (wlr_before - wlr_lowest) * 1000
+  echo "wlr_droop_at_se_mv = $&droop_mv"
+  echo "wlr_dip_mv = $&dip_mv"
   meas tran cell_a find @m.xjewra.xarray.xcolumn0.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
   meas tran cell_b find @m.xjewra.xarray.xcolumn0.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
   meas tran ref_p find @m.xjewra.xarray.xcolumn0.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense

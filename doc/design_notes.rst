@@ -40,6 +40,105 @@ with its cause and the fix that is now in the design.
    The 32-fold mirror lost 9 % of its current to its drain voltage at fs_hot
    with L 2. It is W/L 64 at L 4, with a residual of -2.5 % at ss_cold.
 
+1.7 Systematic offset of the sense amplifier
+   With mismatch off the first circuit tripped 1.7 to 5.4 uA toward P, so a
+   one-column read at fs_hot decided P for a 4.4 kOhm junction. The sense
+   enable switch stepped the sources of the mirror outputs, and the step
+   coupled through their gates into rlr harder than into rl, because rl
+   carried 32 M2 drains and its line and rlr two drains. The mirrors now run
+   for all of read mode from one hvt switch shared by all four mirror
+   devices, sense enable only releases the latch reset, and rlr runs the
+   length of the column beside rl with two off M2 fingers per row, in the
+   read core and at the column level. The trip currents at each corner are
+   given in the following table, from ``signoff sim signoff/jewra.toml offset
+   --corner C --samples 0``. The first column is the first circuit in the
+   first bench (injected current at the trip), the second is the first
+   circuit in the present bench (trip referred to the reference, entry 1.8),
+   and the third is the present design. The search resolves 0.05 uA.
+
+   ========  ==========  =====================  =====================
+   Corner    First       First circuit, uA      Present design, uA
+             bench, uA   (over separation)      (over separation)
+   ========  ==========  =====================  =====================
+   tt        3.60        3.83 (0.62)            -0.12 (-0.020)
+   ss_cold   1.69        2.37 (0.39)            0.07 (0.012)
+   ff_hot    5.43        4.83 (0.81)            -0.22 (-0.037)
+   sf_cold   3.13        4.47 (0.60)            0.07 (0.010)
+   fs_hot    3.46        4.12 (0.82)            0.07 (0.015)
+   ========  ==========  =====================  =====================
+
+1.8 Offset bench against the wrong separation
+   The bench divided each trip current by that sample's separation at
+   nominal R_P (6.5 to 8.0 uA at fs_hot), and the 1 MOhm shunt of its
+   injection source drew about 1 uA from rl that the trip current did not
+   count. The bench now finds the corner's worst separation in its own run
+   with mismatch off (R_P of cell and P reference at +-3 sigma, both states),
+   refers the trip current to the nominal difference of cell and reference
+   current at the mid-point resistance, and has a 1 GOhm shunt. Current
+   sources copy the rsl and V_b currents of the other 15 columns onto the
+   drivers and the bench source, and the straps up to the last column are in
+   series. Its worst separation at fs_hot is 5.03 uA. The 16-column
+   separation bench gives 5.03 uA at fs_hot with sense enable moved to 37 ns,
+   and 4.92 uA at its own 17 ns, where wlr is still rising after read-mode
+   entry (entry 1.10), so the offset bench's ratio is 2 % optimistic there.
+
+1.9 read_bias drew current in every mode
+   The first circuit drew 1.21 to 1.27 mA in standby. Gating its L 4 and L 6
+   mirrors by their drains, with the input diode and one unit on, left the
+   PMOS gate 70 mV low after entry, because the switched outputs lost a third
+   of their channel charge when they went from zero drain voltage to
+   saturation, and that gate settled with a time constant of about 25 ns.
+   The first read after a four-cycle entry then carried 34 % more current
+   than later reads (ss_cold, one column). L 1 devices restart within a few
+   ns but lost up to 10 % of ratio to their drain voltages, so both mirrors
+   are low-voltage cascodes biased by a resistor in the diode branch. Seven
+   NMOS units, 30 PMOS output units and 30 replica units switch with rd, and
+   the PMOS diode shares stay connected, so the unit runs the diode at an
+   eighth of its density in standby. The replica uses the write driver's
+   pull-down at m = 10 for its 30 units and a third of it for the unit.
+   read_bias draws 33 uA in standby at ff_hot.
+
+1.10 Read-mode entry of the gated read_bias
+   The PMOS gate moves about 0.3 V from its standby level at entry, with a
+   time constant near 5 ns at fs_hot. In the separation bench at fs_hot
+   (read-mode entry at 2 ns, access at 12 ns, sense enable at 17 ns) wlr is
+   16 mV below its settled level at the access and 5 mV below at sense
+   enable, and the access dips it by a further 42 mV, which has recovered by
+   sense enable. wlr is within 0.5 mV of its settled level about 35 ns
+   after rd.
+
+1.11 Leakage of the sense-amplifier switches
+   The four W 8 pfet_01v8_lvt switches of each sense amplifier leaked 8.8 uA
+   per column at ff_hot with their gates at VDD (141 uA in 16 columns). The
+   single switch is a pfet_01v8_hvt, W 32 L 0.15, which leaks under 1 nA and
+   drops about 40 mV at 210 uA at sf_cold.
+
+1.12 rl headroom with the shared switch
+   With W 8 input diodes and the shared switch, rl fell to 0.42 V at sf_cold,
+   so the 15 idle M2s of the column, with X at V_b, passed 0.6 uA into rl and
+   the trip moved 0.7 uA toward AP. The input diodes and mirrors are W 16,
+   and rl sits near 0.58 V at sf_cold.
+
+1.13 Standby current left at an operating point
+   A DC operating point leaves the NOR output latch of each sense amplifier at
+   its metastable point, where it draws 55 uA at ff_hot, and a transient from
+   that point does not leave it. The idle bench ramps every supply from zero
+   without an operating point, averages from 80 to 100 ns, and fails if an
+   output is left between the rails or the current still drifts by more than
+   1 uA.
+
+1.14 Cell current against I_rd with the gated read_bias
+   With L 1 cascode mirrors the settled cell current is within 2.1 % of I_rd
+   at tt, 2.8 % at ff_hot, 4.3 % at fs_hot, 5.0 % at sf_cold and 5.9 % at
+   ss_cold (readcur, row read_tracking). At ss_cold the PMOS main devices
+   sit at the edge of saturation and the output switch of the 30 units drops
+   115 mV, and the replica's drain sits 0.1 to 0.17 V above the cells' X.
+   Three attempts were recorded. PMOS mirror devices twice as wide gave
+   4.2 % at ss_cold and 2.9 % at fs_hot, but the first read after entry
+   carried 6 to 12 % less current. Replica drain resistors twice as long gave
+   5.2 % at ss_cold and 3.6 % at ff_hot. A cascode bias of 0.36 V with a
+   1600 um output switch gave 6.3 % at ss_cold. The row stays open at 5.9 %.
+
 2. Write path
 -------------
 
@@ -147,7 +246,6 @@ with its cause and the fix that is now in the design.
    output devices but not yet every internal node of the drivers.
 
 5.2 Cell current against I_rd
-   The 2 % rule of the review (R2) holds at tt and ff_hot (1.8 and 1.7 %) but
-   not at ss_cold, sf_cold and fs_hot (2.7 to 4.4 % in a one-column check).
-   The replica's drain sits 60 to 140 mV above the cells' X, and the PMOS
-   mirror's gate moves from 0.58 to 1.27 V over the corners.
+   The 2 % rule of the review (R2) is the row read_tracking. It is missed at
+   every corner, from 2.1 % at tt to 5.9 % at ss_cold, and entry 1.14 gives
+   the figures and the three attempts.
