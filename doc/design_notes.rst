@@ -61,10 +61,10 @@ with its cause and the fix that is now in the design.
              bench, uA   (over separation)      (over separation)
    ========  ==========  =====================  =====================
    tt        3.60        3.83 (0.62)            -0.12 (-0.020)
-   ss_cold   1.69        2.37 (0.39)            0.07 (0.012)
-   ff_hot    5.43        4.83 (0.81)            -0.22 (-0.037)
-   sf_cold   3.13        4.47 (0.60)            0.07 (0.010)
-   fs_hot    3.46        4.12 (0.82)            0.07 (0.015)
+   ss_cold   1.69        2.37 (0.39)            -0.07 (-0.012)
+   ff_hot    5.43        4.83 (0.81)            0.17 (0.029)
+   sf_cold   3.13        4.47 (0.60)            0.02 (0.003)
+   fs_hot    3.46        4.12 (0.82)            -0.07 (-0.015)
    ========  ==========  =====================  =====================
 
 1.8 Offset bench against the wrong separation
@@ -116,8 +116,9 @@ with its cause and the fix that is now in the design.
 1.12 rl headroom with the shared switch
    With W 8 input diodes and the shared switch, rl fell to 0.42 V at sf_cold,
    so the 15 idle M2s of the column, with X at V_b, passed 0.6 uA into rl and
-   the trip moved 0.7 uA toward AP. The input diodes and mirrors are W 16,
-   and rl sits near 0.58 V at sf_cold.
+   the trip moved 0.7 uA toward AP. The input diodes and mirrors are W/L 16
+   (W 16 L 1 then, W 32 L 2 after entry 1.15), and rl stays above 0.53 V
+   at sf_cold with a P cell at -3 sigma.
 
 1.13 Standby current left at an operating point
    A DC operating point leaves the NOR output latch of each sense amplifier at
@@ -138,6 +139,32 @@ with its cause and the fix that is now in the design.
    carried 6 to 12 % less current. Replica drain resistors twice as long gave
    5.2 % at ss_cold and 3.6 % at ff_hot. A cascode bias of 0.36 V with a
    1600 um output switch gave 6.3 % at ss_cold. The row stays open at 5.9 %.
+
+1.15 Read-path offset over the worst separation
+   Against the worst separation the read_offset row was missed at fs_hot,
+   with a trip sigma of 1.41 uA over 5.03 uA (0.281, 30 samples). The
+   contributions at fs_hot are given in the following table, each from 20
+   samples with mismatch in that group of devices alone (offset bench,
+   seeds 1 to 20). The mirror devices carried most of it, because their
+   threshold mismatch at L 1 is not reduced by width at a fixed overdrive.
+
+   ====================================  ===========
+   Devices with mismatch                 Sigma, uA
+   ====================================  ===========
+   Sense-amplifier mirrors, L 1          1.10
+   Sense-amplifier mirrors, L 1.5        0.70
+   Sense-amplifier mirrors, L 2          0.52
+   M1 of the cell and both references    0.74
+   Reference M2 pair                     0.28
+   Storage M2                            0.24
+   Latch, reset, switch and clamps       0.12
+   read_bias, row and write drivers      0.10
+   ====================================  ===========
+
+   The mirror devices are W 32 L 2, at the same W/L, so rl keeps its
+   headroom. The row then gives 0.197 at fs_hot (sigma 0.99 uA) and 0.207 at
+   ff_hot (sigma 1.24 uA over 6.00 uA), from ``signoff sim
+   signoff/jewra.toml offset --corner C --samples 30``.
 
 2. Write path
 -------------

@@ -25,26 +25,27 @@ T {One switch feeds all four mirror devices, so their sources
 sit at one voltage. hvt, because lvt switches leak about
 0.65 uA/um at ff_hot. About 40 mV at 210 uA, sf_cold} 360 -580 0 0 0.15 0.15 {}
 T {Input diodes and mirrors} -100 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=MD1 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=MD1 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 20 -310 0 1 {name=l10 lab=rl}
 C {lab_pin.sym} 20 -340 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -20 -340 0 0 {name=l12 lab=rl}
-T {Low threshold and W/L 16, so rl stays near 0.58 V at
-sf_cold and idle M2s stay off below V_b} 60 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 0 {name=MO1 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {Low threshold and W/L 16, so rl stays above 0.53 V at
+sf_cold and idle M2s stay off below V_b. L 2 holds the
+mirror offset near 0.5 uA sigma at fs_hot} 60 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 0 {name=MO1 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -370 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 220 -310 0 1 {name=l14 lab=out_cell}
 C {lab_pin.sym} 220 -340 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 180 -340 0 0 {name=l16 lab=rl}
 T {Unity mirror, on for all of read mode, so
 no source step reaches rl at sense enable} 260 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=MD2 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=MD2 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 420 -310 0 1 {name=l18 lab=rlr}
 C {lab_pin.sym} 420 -340 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 380 -340 0 0 {name=l20 lab=rlr}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -340 0 0 {name=MO2 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -340 0 0 {name=MO2 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 620 -310 0 1 {name=l22 lab=out_ref}
 C {lab_pin.sym} 620 -340 0 1 {name=l23 lab=vdd}
