@@ -129,16 +129,17 @@ with its cause and the fix that is now in the design.
    1 uA.
 
 1.14 Cell current against I_rd with the gated read_bias
-   With L 1 cascode mirrors the settled cell current is within 2.1 % of I_rd
-   at tt, 2.8 % at ff_hot, 4.3 % at fs_hot, 5.0 % at sf_cold and 5.9 % at
-   ss_cold (readcur, row read_tracking). At ss_cold the PMOS main devices
+   With L 1 cascode mirrors the settled cell current is within 2.0 % of I_rd
+   at tt, 2.9 % at ff_hot, 4.3 % at fs_hot, 5.0 % at sf_cold and 5.8 % at
+   ss_cold (``signoff sim signoff/jewra.toml readcur --corner C``, row
+   read_tracking). At ss_cold the PMOS main devices
    sit at the edge of saturation and the output switch of the 30 units drops
    115 mV, and the replica's drain sits 0.1 to 0.17 V above the cells' X.
    Three attempts were recorded. PMOS mirror devices twice as wide gave
    4.2 % at ss_cold and 2.9 % at fs_hot, but the first read after entry
    carried 6 to 12 % less current. Replica drain resistors twice as long gave
    5.2 % at ss_cold and 3.6 % at ff_hot. A cascode bias of 0.36 V with a
-   1600 um output switch gave 6.3 % at ss_cold. The row stays open at 5.9 %.
+   1600 um output switch gave 6.3 % at ss_cold. The row stays open at 5.8 %.
 
 1.15 Read-path offset over the worst separation
    Against the worst separation the read_offset row was missed at fs_hot,
@@ -165,6 +166,27 @@ with its cause and the fix that is now in the design.
    headroom. The row then gives 0.197 at fs_hot (sigma 0.99 uA) and 0.207 at
    ff_hot (sigma 1.24 uA over 6.00 uA), from ``signoff sim
    signoff/jewra.toml offset --corner C --samples 30``.
+
+1.16 Standby current by block
+   The idle row holds at every corner (tt 33.8, ss_cold 33.5, ff_hot 90.2,
+   sf_cold 33.4, fs_hot 44.2 uA, from ``signoff sim signoff/jewra.toml idle
+   --corner C``). At ff_hot it splits by block as given in the following
+   table, from single-block decks run outside the benches with the same
+   supplies and every control low.
+
+   ================================  ============
+   Block                             uA, ff_hot
+   ================================  ============
+   write_driver, 16                  44.6
+   read_bias                         33.4
+   wordline_driver, 16, and _ref, 2  11.6
+   sense_amp, 16                     0.2
+   cells and lines                   0.2
+   ================================  ============
+
+   The write drivers' W 20 L 0.15 pfet_01v8 pull-ups on bl and sl leak about
+   1.4 uA each with their gates at VDD, so the row has 10 uA of margin at
+   ff_hot.
 
 2. Write path
 -------------
@@ -274,5 +296,5 @@ with its cause and the fix that is now in the design.
 
 5.2 Cell current against I_rd
    The 2 % rule of the review (R2) is the row read_tracking. It is missed at
-   every corner, from 2.1 % at tt to 5.9 % at ss_cold, and entry 1.14 gives
+   every corner, from 2.0 % at tt to 5.8 % at ss_cold, and entry 1.14 gives
    the figures and the three attempts.
