@@ -40,6 +40,154 @@ with its cause and the fix that is now in the design.
    The 32-fold mirror lost 9 % of its current to its drain voltage at fs_hot
    with L 2. It is W/L 64 at L 4, with a residual of -2.5 % at ss_cold.
 
+1.7 Systematic offset of the sense amplifier
+   With mismatch off the first circuit tripped 1.7 to 5.4 uA toward P, so a
+   one-column read at fs_hot decided P for a 4.4 kOhm junction. The sense
+   enable switch stepped the sources of the mirror outputs, and the step
+   coupled through their gates into rlr harder than into rl, because rl
+   carried 32 M2 drains and its line and rlr two drains. The mirrors now run
+   for all of read mode from one hvt switch shared by all four mirror
+   devices, sense enable only releases the latch reset, and rlr runs the
+   length of the column beside rl with two off M2 fingers per row, in the
+   read core and at the column level. The trip currents at each corner are
+   given in the following table, from ``signoff sim signoff/jewra.toml offset
+   --corner C --samples 0``. The first column is the first circuit in the
+   first bench (injected current at the trip), the second is the first
+   circuit in the present bench (trip referred to the reference, entry 1.8),
+   and the third is the present design. The search resolves 0.05 uA.
+
+   ========  ==========  =====================  =====================
+   Corner    First       First circuit, uA      Present design, uA
+             bench, uA   (over separation)      (over separation)
+   ========  ==========  =====================  =====================
+   tt        3.60        3.83 (0.62)            -0.12 (-0.020)
+   ss_cold   1.69        2.37 (0.39)            -0.07 (-0.012)
+   ff_hot    5.43        4.83 (0.81)            0.17 (0.029)
+   sf_cold   3.13        4.47 (0.60)            0.02 (0.003)
+   fs_hot    3.46        4.12 (0.82)            -0.07 (-0.015)
+   ========  ==========  =====================  =====================
+
+1.8 Offset bench against the wrong separation
+   The bench divided each trip current by that sample's separation at
+   nominal R_P (6.5 to 8.0 uA at fs_hot), and the 1 MOhm shunt of its
+   injection source drew about 1 uA from rl that the trip current did not
+   count. The bench now finds the corner's worst separation in its own run
+   with mismatch off (R_P of cell and P reference at +-3 sigma, both states),
+   refers the trip current to the nominal difference of cell and reference
+   current at the mid-point resistance, and has a 1 GOhm shunt. Current
+   sources copy the rsl and V_b currents of the other 15 columns onto the
+   drivers and the bench source, and the straps up to the last column are in
+   series. Its worst separation at fs_hot is 5.03 uA. The 16-column
+   separation bench gives 5.03 uA at fs_hot with sense enable moved to 37 ns,
+   and 4.92 uA at its own 17 ns, where wlr is still rising after read-mode
+   entry (entry 1.10), so the offset bench's ratio is 2 % optimistic there.
+
+1.9 read_bias drew current in every mode
+   The first circuit drew 1.21 to 1.27 mA in standby. Gating its L 4 and L 6
+   mirrors by their drains, with the input diode and one unit on, left the
+   PMOS gate 70 mV low after entry, because the switched outputs lost a third
+   of their channel charge when they went from zero drain voltage to
+   saturation, and that gate settled with a time constant of about 25 ns.
+   The first read after a four-cycle entry then carried 34 % more current
+   than later reads (ss_cold, one column). L 1 devices restart within a few
+   ns but lost up to 10 % of ratio to their drain voltages, so both mirrors
+   are low-voltage cascodes biased by a resistor in the diode branch. Seven
+   NMOS units, 30 PMOS output units and 30 replica units switch with rd, and
+   the PMOS diode shares stay connected, so the unit runs the diode at an
+   eighth of its density in standby. The replica uses the write driver's
+   pull-down at m = 10 for its 30 units and a third of it for the unit.
+   read_bias draws 33 uA in standby at ff_hot.
+
+1.10 Read-mode entry of the gated read_bias
+   The PMOS gate moves about 0.3 V from its standby level at entry, with a
+   time constant near 5 ns at fs_hot. In the separation bench at fs_hot
+   (read-mode entry at 2 ns, access at 12 ns, sense enable at 17 ns) wlr is
+   16 mV below its settled level at the access and 5 mV below at sense
+   enable, and the access dips it by a further 42 mV, which has recovered by
+   sense enable. wlr is within 0.5 mV of its settled level about 35 ns
+   after rd.
+
+1.11 Leakage of the sense-amplifier switches
+   The four W 8 pfet_01v8_lvt switches of each sense amplifier leaked 8.8 uA
+   per column at ff_hot with their gates at VDD (141 uA in 16 columns). The
+   single switch is a pfet_01v8_hvt, W 32 L 0.15, which leaks under 1 nA and
+   drops about 40 mV at 210 uA at sf_cold.
+
+1.12 rl headroom with the shared switch
+   With W 8 input diodes and the shared switch, rl fell to 0.42 V at sf_cold,
+   so the 15 idle M2s of the column, with X at V_b, passed 0.6 uA into rl and
+   the trip moved 0.7 uA toward AP. The input diodes and mirrors are W/L 16
+   (W 16 L 1 then, W 32 L 2 after entry 1.15), and rl stays above 0.53 V
+   at sf_cold with a P cell at -3 sigma.
+
+1.13 Standby current left at an operating point
+   A DC operating point leaves the NOR output latch of each sense amplifier at
+   its metastable point, where it draws 55 uA at ff_hot, and a transient from
+   that point does not leave it. The idle bench ramps every supply from zero
+   without an operating point, averages from 80 to 100 ns, and fails if an
+   output is left between the rails or the current still drifts by more than
+   1 uA.
+
+1.14 Cell current against I_rd with the gated read_bias
+   With L 1 cascode mirrors the settled cell current is within 2.0 % of I_rd
+   at tt, 2.9 % at ff_hot, 4.3 % at fs_hot, 5.0 % at sf_cold and 5.8 % at
+   ss_cold (``signoff sim signoff/jewra.toml readcur --corner C``, row
+   read_tracking). At ss_cold the PMOS main devices
+   sit at the edge of saturation and the output switch of the 30 units drops
+   115 mV, and the replica's drain sits 0.1 to 0.17 V above the cells' X.
+   Three attempts were recorded. PMOS mirror devices twice as wide gave
+   4.2 % at ss_cold and 2.9 % at fs_hot, but the first read after entry
+   carried 6 to 12 % less current. Replica drain resistors twice as long gave
+   5.2 % at ss_cold and 3.6 % at ff_hot. A cascode bias of 0.36 V with a
+   1600 um output switch gave 6.3 % at ss_cold. The row stays open at 5.8 %.
+
+1.15 Read-path offset over the worst separation
+   Against the worst separation the read_offset row was missed at fs_hot,
+   with a trip sigma of 1.41 uA over 5.03 uA (0.281, 30 samples). The
+   contributions at fs_hot are given in the following table, each from 20
+   samples with mismatch in that group of devices alone (offset bench,
+   seeds 1 to 20). The mirror devices carried most of it, because their
+   threshold mismatch at L 1 is not reduced by width at a fixed overdrive.
+
+   ====================================  ===========
+   Devices with mismatch                 Sigma, uA
+   ====================================  ===========
+   Sense-amplifier mirrors, L 1          1.10
+   Sense-amplifier mirrors, L 1.5        0.70
+   Sense-amplifier mirrors, L 2          0.52
+   M1 of the cell and both references    0.74
+   Reference M2 pair                     0.28
+   Storage M2                            0.24
+   Latch, reset, switch and clamps       0.12
+   read_bias, row and write drivers      0.10
+   ====================================  ===========
+
+   The mirror devices are W 32 L 2, at the same W/L, so rl keeps its
+   headroom. The row then gives 0.197 at fs_hot (sigma 0.99 uA) and 0.207 at
+   ff_hot (sigma 1.24 uA over 6.00 uA), from ``signoff sim
+   signoff/jewra.toml offset --corner C --samples 30``.
+
+1.16 Standby current by block
+   The idle row holds at every corner (tt 33.8, ss_cold 33.5, ff_hot 90.2,
+   sf_cold 33.4, fs_hot 44.2 uA, from ``signoff sim signoff/jewra.toml idle
+   --corner C``). At ff_hot it splits by block as given in the following
+   table, from single-block decks run outside the benches with the same
+   supplies and every control low.
+
+   ================================  ============
+   Block                             uA, ff_hot
+   ================================  ============
+   write_driver, 16                  44.6
+   read_bias                         33.4
+   wordline_driver, 16, and _ref, 2  11.6
+   sense_amp, 16                     0.2
+   cells and lines                   0.2
+   ================================  ============
+
+   The write drivers' W 20 L 0.15 pfet_01v8 pull-ups on bl and sl leak about
+   1.4 uA each with their gates at VDD, so the row has 10 uA of margin at
+   ff_hot.
+
 2. Write path
 -------------
 
@@ -213,7 +361,6 @@ with its cause and the fix that is now in the design.
    bench, which probed the cells and the drivers' output devices only.
 
 5.2 Cell current against I_rd
-   The 2 % rule of the review (R2) holds at tt and ff_hot (1.8 and 1.7 %) but
-   not at ss_cold, sf_cold and fs_hot (2.7 to 4.4 % in a one-column check).
-   The replica's drain sits 60 to 140 mV above the cells' X, and the PMOS
-   mirror's gate moves from 0.58 to 1.27 V over the corners.
+   The 2 % rule of the review (R2) is the row read_tracking. It is missed at
+   every corner, from 2.0 % at tt to 5.8 % at ss_cold, and entry 1.14 gives
+   the figures and the three attempts.

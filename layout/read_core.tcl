@@ -581,7 +581,5 @@ foreach {reason boxes} [drc listall why] {
     puts "drc: $reason ([llength $boxes])"
     foreach area [lrange $boxes 0 2] { puts "    at $area" }
 }
-cellname filepath read_core $out_dir
-writeall force
 gds write $out_dir/read_core.gds
 quit -noprompt
