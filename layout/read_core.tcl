@@ -27,7 +27,7 @@ proc rect {layer x1 y1 x2 y2} {
 # between the strips of a 0.15 um device.
 proc contact {kind x y} {
     switch $kind {
-        mcon  { set layers {locali metal1 viali}; set cut 0.16; set low {0.2 0.2};   set up {0.2 0.2} }
+        mcon  { set layers {locali metal1 viali}; set cut 0.085; set low {0.2 0.2};  set up {0.2 0.2} }
         via1  { set layers {metal1 metal2 via1};  set cut 0.16; set low {0.2 0.2};   set up {0.2 0.2} }
         via1n { set layers {metal1 metal2 via1};  set cut 0.13; set low {0.13 0.16}; set up {0.13 0.16} }
         via2  { set layers {metal2 metal3 via2};  set cut 0.14; set low {0.225 0.14}; set up {0.165 0.165} }
@@ -299,9 +299,11 @@ foreach net {x0 xp xap x1} {
 # Each mirror device is two units in the order ABCDDCBA with a dummy at each
 # end, so the four share one centroid. All strips leave upward into a channel
 # of metal2 lines, and every gate contact is below the row.
-set mirror_w    8.0
-set mirror_l    1.0
-set p_y         6.0
+set mirror_w    16.0
+set mirror_l    2.0
+set p_bottom    2.0
+set p_y         [expr {$p_bottom + $mirror_w / 2}]
+set p_top       [expr {$p_bottom + $mirror_w}]
 set p_pitch     [expr {$mirror_l + 1.0}]
 set p_names {pdummy_left md1_a mo1_a md2_a mo2_a mo2_b md2_b mo1_b md1_b pdummy_right}
 set index 0
@@ -311,19 +313,23 @@ foreach name $p_names {
     incr index
 }
 set switch_left [expr {$p_x(pdummy_right) + $p_pitch / 2 + 1.0}]
-set sa_end [expr {$switch_left + 3 * 1.1 + 0.6}]
+set sa_end [expr {$switch_left + 1.1 + 0.6}]
 
-# The switch is four single fingers, because the kit's generator alternates
+# The switch is two single fingers, because the kit's generator alternates
 # gate contacts between the two ends on a multi-finger device this short.
-set switch_names {ms_0 ms_1 ms_2 ms_3}
+set switch_names {ms_0 ms_1}
 set index 0
 foreach name $switch_names {
     set p_x($name) [expr {$switch_left + $index * 1.1}]
-    device sky130_fd_pr__pfet_01v8_hvt $name $p_x($name) $p_y 8.0 0.15 1 bottom
+    device sky130_fd_pr__pfet_01v8_hvt $name $p_x($name) $p_y $mirror_w 0.15 1 bottom
     incr index
 }
 
-array set p_line {rl 10.6 out_cell 11.1 rlr 11.6 out_ref 12.1 tail 12.6 vdd 13.1}
+set index 0
+foreach net {rl out_cell rlr out_ref tail vdd} {
+    set p_line($net) [expr {$p_top + 0.6 + 0.5 * $index}]
+    incr index
+}
 set sa_left  20.3
 foreach net {rl rlr out_cell out_ref tail vdd} {
     rect metal2 22.0 [expr {$p_line($net) - 0.15}] [expr {$sa_end + 0.3}] [expr {$p_line($net) + 0.15}]
@@ -336,7 +342,7 @@ foreach name [array names p_drain] {
     contact via1 [extend $name 1 [expr {$p_line($p_drain($name)) + 0.2}]] $p_line($p_drain($name))
 }
 # Dummies and switch sources run on up into the tap rail
-set tap_y 13.9
+set tap_y [expr {$p_top + 3.9}]
 foreach name {pdummy_left pdummy_right} {
     set cover [expr {$mirror_l / 2 + 0.26}]
     rect metal1 [expr {$p_x($name) - $cover}] [expr {$p_y - $mirror_w / 2 - 0.45}] \
@@ -350,7 +356,7 @@ foreach name $switch_names {
     set switch_bar [gate_bar $name bottom]
 }
 rect metal1 [expr {$p_x(ms_0) - 0.145}] [expr {$switch_bar - 0.115}] \
-    [expr {$p_x(ms_3) + 0.145}] [expr {$switch_bar + 0.115}]
+    [expr {$p_x(ms_1) + 0.145}] [expr {$switch_bar + 0.115}]
 
 # Gates: one bar for each group of like units, down to the input lines
 set bar_y [gate_bar md1_a bottom]
@@ -379,7 +385,7 @@ foreach net {rl rlr} {
 }
 
 # Well, taps and the supply rail
-rect nwell 21.4 1.2 [expr {$sa_end + 0.5}] 14.4
+rect nwell 21.4 [expr {$p_bottom - 1.6}] [expr {$sa_end + 0.5}] [expr {$tap_y + 0.5}]
 rect nsd 21.7 [expr {$tap_y - 0.21}] [expr {$sa_end + 0.2}] [expr {$tap_y + 0.21}]
 rect nsc 21.825 [expr {$tap_y - 0.085}] [expr {$sa_end + 0.075}] [expr {$tap_y + 0.085}]
 rect locali 21.745 [expr {$tap_y - 0.085}] [expr {$sa_end + 0.155}] [expr {$tap_y + 0.085}]
@@ -388,6 +394,16 @@ for {set x 22.0} {$x < $sa_end - 0.1} {set x [expr {$x + 1.0}]} {
     rect viali $x [expr {$tap_y - 0.085}] [expr {$x + 0.17}] [expr {$tap_y + 0.085}]
 }
 pin vdd metal1 22.0 $tap_y
+
+# A second well tap below the row, on local interconnect only because the
+# gate stubs cross it, keeps the lower ends of the tall mirrors within the
+# latch-up distance. It joins the supply rail at the right end.
+set low_tap_y [expr {$p_bottom - 1.15}]
+rect nsd 21.7 [expr {$low_tap_y - 0.21}] [expr {$sa_end + 0.3}] [expr {$low_tap_y + 0.21}]
+rect nsc 21.825 [expr {$low_tap_y - 0.085}] [expr {$sa_end + 0.175}] [expr {$low_tap_y + 0.085}]
+rect locali 21.745 [expr {$low_tap_y - 0.085}] [expr {$sa_end + 0.255}] [expr {$low_tap_y + 0.085}]
+contact mcon [expr {$sa_end + 0.1}] $low_tap_y
+rect metal1 [expr {$sa_end - 0.1}] $low_tap_y [expr {$sa_end + 0.3}] $tap_y
 
 # ----------------------------------------------------------------------------
 # Sense amplifier: latch, resets and clamps
@@ -442,7 +458,7 @@ foreach net {out_cell out_ref} {
     rect metal2 22.0 [expr {$gate_line($net) - 0.15}] 33.8 [expr {$gate_line($net) + 0.15}]
 }
 rect metal2 34.6 [expr {$gate_line(se_n) - 0.15}] 40.5 [expr {$gate_line(se_n) + 0.15}]
-rect metal2 34.6 [expr {$gate_line(rd_n) - 0.15}] [expr {($p_x(ms_1) + $p_x(ms_2)) / 2 + 0.25}] [expr {$gate_line(rd_n) + 0.15}]
+rect metal2 34.6 [expr {$gate_line(rd_n) - 0.15}] [expr {($p_x(ms_0) + $p_x(ms_1)) / 2 + 0.25}] [expr {$gate_line(rd_n) + 0.15}]
 
 set gate_y [gate_bar mn1_a top]
 foreach group {{mn1_a mn1_a out_ref} {mn2_a mn2_b out_cell} {mn1_b mn1_b out_ref}
@@ -470,7 +486,7 @@ foreach net {out_cell out_ref} {
 }
 
 # Read-mode switch gate on rd_n
-set x [expr {($p_x(ms_1) + $p_x(ms_2)) / 2}]
+set x [expr {($p_x(ms_0) + $p_x(ms_1)) / 2}]
 rect metal1 [expr {$x - 0.2}] $gate_line(rd_n) [expr {$x + 0.2}] $switch_bar
 contact via1 $x $gate_line(rd_n)
 
