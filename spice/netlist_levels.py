@@ -111,10 +111,8 @@ def column():
     out.append("xjunction1 bl1 x1 mtj rp={rp} rap={rap} state0={s1}")
     out.append("xjunction16 bl1 x16 mtj rp={rp_ref} rap={rap} state0={sp}")
     out.append("xjunction17 bl1 x17 mtj rp={rp} rap={rap} state0={sap}")
+    out.append("* sl, rl and rlr inside the core are drawn, so only bl gets a wire estimate")
     out.append("cbl1 bl1 vss {4 * c_bl_seg}")
-    out.append("csl1 sl1 vss {4 * c_bl_seg}")
-    out.append("crl1 rl1 vss {4 * c_rl_seg}")
-    out.append("crlr1 rlr1 vss {4 * c_rl_seg}")
     out.append("")
 
     out.append("* storage rows above the core")
