@@ -12,6 +12,7 @@
 module jewra_ctrl (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic        req,
     input  logic        we,
     input  logic [3:0]  addr,
@@ -29,16 +30,22 @@ module jewra_ctrl (
     // ------------------------------------------------------------------------
     // Reset synchronizer
     // ------------------------------------------------------------------------
+    // en comes from the power-good and resets the sequencer like rst_n, at
+    // once and without a clock. Its release passes the same two stages.
+    //
     // reset_n reaches the other flip-flops as a two-cycle path. This holds
     // because running stays low for the first cycle after release, and in
     // that cycle every register loads its own reset value.
     //
     // waiting_n is reset_n again in inverted form, so that synthesis keeps it
     // apart and running is fed without going through the reset tree.
+    logic enabled_n;
     logic reset_meta, reset_n, waiting_n, running;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    assign enabled_n = rst_n & en;
+
+    always_ff @(posedge clk or negedge enabled_n) begin
+        if (!enabled_n) begin
             reset_meta <= 1'b0;
             reset_n    <= 1'b0;
             running    <= 1'b0;
@@ -49,8 +56,8 @@ module jewra_ctrl (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge enabled_n) begin
+        if (!enabled_n)
             waiting_n <= 1'b1;
         else
             waiting_n <= ~reset_meta;
@@ -161,11 +168,15 @@ module jewra_ctrl (
     // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
-    logic row_hold, access_hold, reference_hold;
+    // The reference rows' enables rise a cycle after rd and fall a cycle
+    // before it, because a row driver whose enable is high while rd is low
+    // drives its word line to VDDH. closing marks the last access cycle.
+    logic row_hold, access_hold, reference_hold, closing;
 
+    assign closing        = access2 & ~start_access;
     assign row_hold       = ~(write5 | access2);
     assign access_hold    = ~access2;
-    assign reference_hold = ~(write5 | read_idle);
+    assign reference_hold = ~(write5 | closing);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -189,8 +200,8 @@ module jewra_ctrl (
             rsl_on[15:0] <= ({16{start_access}} & addr_row)
                           | (rsl_on[15:0] & {16{access_hold}});
 
-            wl_on[16]  <= start_read | start_boot_p  | (wl_on[16] & reference_hold);
-            wl_on[17]  <= start_read | start_boot_ap | (wl_on[17] & reference_hold);
+            wl_on[16]  <= entry0 | start_boot_p  | (wl_on[16] & reference_hold);
+            wl_on[17]  <= entry0 | start_boot_ap | (wl_on[17] & reference_hold);
             rsl_on[16] <= start_access | (rsl_on[16] & access_hold);
             rsl_on[17] <= start_access | (rsl_on[17] & access_hold);
         end

@@ -11,6 +11,7 @@
 module jewra_ctrl_model (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic        req,
     input  logic        we,
     input  logic [3:0]  addr,
@@ -85,7 +86,9 @@ module jewra_ctrl_model (
     // ------------------------------------------------------------------------
     // Read mode, from entry to exit
     // ------------------------------------------------------------------------
-    // Within read mode a request is taken only in access cycle 1.
+    // Within read mode a request is taken only in access cycle 1. The
+    // reference rows are enabled from the second entry cycle to the last
+    // access cycle, so that rd never changes under an enabled row.
     task automatic read_mode(input int first_row);
         int          row;
         logic [17:0] lines;
@@ -94,7 +97,8 @@ module jewra_ctrl_model (
         logic [15:0] next_din;
 
         row = first_row;
-        repeat (4) step(REFERENCES, NONE, 1'b1, 1'b0, 1'b0, 1'b0);
+        step(NONE, NONE, 1'b1, 1'b0, 1'b0, 1'b0);
+        repeat (3) step(REFERENCES, NONE, 1'b1, 1'b0, 1'b0, 1'b0);
 
         forever begin
             lines = REFERENCES | (18'd1 << row);
@@ -111,7 +115,7 @@ module jewra_ctrl_model (
                 reads_back_to_back++;
                 row = next_addr;
             end else begin
-                step(REFERENCES, NONE, 1'b1, 1'b0, 1'b0, 1'b0);
+                step(NONE, NONE, 1'b1, 1'b0, 1'b0, 1'b0);
                 break;
             end
         end
@@ -154,7 +158,7 @@ module jewra_ctrl_model (
         valid_due = 1'b0;
 
         // Release passes a two-stage synchronizer and one settling cycle
-        wait (rst_n === 1'b1);
+        wait (rst_n === 1'b1 && en === 1'b1);
         repeat (5) quiet(1'b0);
 
         write_row(16, 16'h0000);
@@ -181,7 +185,9 @@ module jewra_ctrl_model (
         end
     end
 
-    // Reset clears the model at once, as it does the design's registers
+    // Reset and a low en clear the model at once, as they do the design's
+    // registers
     always @(negedge rst_n) disable operations;
+    always @(negedge en) disable operations;
 
 endmodule

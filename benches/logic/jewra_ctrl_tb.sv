@@ -15,6 +15,7 @@ module jewra_ctrl_tb;
     // ------------------------------------------------------------------------
     logic        clk = 1'b0;
     logic        rst_n;
+    logic        en;
     logic        req;
     logic        we;
     logic [3:0]  addr;
@@ -36,6 +37,7 @@ module jewra_ctrl_tb;
     jewra_ctrl dut (
         .clk    (clk),
         .rst_n  (rst_n),
+        .en     (en),
         .req    (req),
         .we     (we),
         .addr   (addr),
@@ -53,6 +55,7 @@ module jewra_ctrl_tb;
     jewra_ctrl_model model (
         .clk    (clk),
         .rst_n  (rst_n),
+        .en     (en),
         .req    (req),
         .we     (we),
         .addr   (addr),
@@ -71,7 +74,13 @@ module jewra_ctrl_tb;
     // Checks, every cycle
     // ------------------------------------------------------------------------
     int failures = 0;
+    int order_failures = 0;
+    int read_mode_entries = 0;
     int host_phase = 0;
+
+    int          running_cycles = 0;
+    logic        previous_rd = 1'b0;
+    logic [17:0] previous_wl_on = '0;
 
     task automatic compare(input string name, input logic [17:0] actual,
                            input logic [17:0] expected);
@@ -97,11 +106,32 @@ module jewra_ctrl_tb;
             failures++;
             $display("%0t ns: host write reached a reference row", $time);
         end
+
+        // rd never changes while a row is enabled, in the cycle before the
+        // edge or after it. Cycles with a reset or a low en are left out,
+        // because both clear rd and the row enables at once, and the macro
+        // gates the row enables with en itself.
+        if (running_cycles >= 2 && rst_n === 1'b1 && en === 1'b1 && rd !== previous_rd
+            && (wl_on !== '0 || previous_wl_on !== '0)) begin
+            failures++;
+            order_failures++;
+            if (order_failures <= REPORT_LIMIT)
+                $display("%0t ns: rd changed while wl_on was %h, then %h", $time,
+                         previous_wl_on, wl_on);
+        end
+        if (running_cycles >= 2 && rst_n === 1'b1 && en === 1'b1
+            && rd === 1'b1 && previous_rd === 1'b0)
+            read_mode_entries++;
+
+        previous_rd    = rd;
+        previous_wl_on = wl_on;
+        running_cycles = (rst_n === 1'b1 && en === 1'b1) ? running_cycles + 1 : 0;
     end
 
-    // host_phase marks cycles after ready first rises following a reset
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    // host_phase marks cycles after ready first rises following a reset or
+    // a drop of en
+    always @(posedge clk or negedge rst_n or negedge en) begin
+        if (!rst_n || !en)
             host_phase <= 0;
         else if (ready)
             host_phase <= 1;
@@ -118,9 +148,12 @@ module jewra_ctrl_tb;
         chance = $unsigned($random(seed)) % range;
     endfunction
 
+    int power_drops = 0;
+
     initial begin
         void'($value$plusargs("seed=%d", seed));
 
+        en    = 1'b0;
         rst_n = 1'b0;
         req   = 1'b0;
         we    = 1'b0;
@@ -128,6 +161,8 @@ module jewra_ctrl_tb;
         din   = '0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        en = 1'b1;
 
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             @(negedge clk);
@@ -149,6 +184,15 @@ module jewra_ctrl_tb;
                 repeat (1 + chance(3)) @(negedge clk);
                 rst_n = 1'b1;
             end
+
+            // Power-good drops in the middle of traffic, now and then, and
+            // comes back at any phase of the clock
+            if (chance(3000) == 0) begin
+                power_drops++;
+                #0.4 en = 1'b0;
+                repeat (1 + chance(4)) @(negedge clk);
+                #(0.1 * chance(24)) en = 1'b1;
+            end
         end
 
         // ------------------------------------------------------------------------
@@ -160,10 +204,13 @@ module jewra_ctrl_tb;
         $display("back-to-back reads        %0d", model.reads_back_to_back);
         $display("read mode exits           %0d", model.read_mode_exits);
         $display("start-up sequences        %0d", model.startups);
+        $display("read mode entries         %0d", read_mode_entries);
+        $display("power-good drops          %0d", power_drops);
 
         if (model.writes_from_standby == 0 || model.writes_after_access == 0
             || model.reads_from_standby == 0 || model.reads_back_to_back == 0
-            || model.read_mode_exits == 0 || model.startups < 2) begin
+            || model.read_mode_exits == 0 || model.startups < 2
+            || read_mode_entries == 0 || power_drops == 0) begin
             failures++;
             $display("coverage hole: a sequence above never ran");
         end

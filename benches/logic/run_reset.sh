@@ -15,3 +15,4 @@ result=$(vvp -n "$out/jewra_ctrl_reset_tb.vvp")
 echo "$result"
 
 grep -Eq '^unknown_outputs = [0-9]+$' <<< "$result" || { echo "run_reset: no unknown count" >&2; exit 1; }
+grep -Eq '^enable_violations = [0-9]+$' <<< "$result" || { echo "run_reset: no enable count" >&2; exit 1; }
