@@ -8,7 +8,7 @@
 // host share one d_cosim instance. They meet only through the analog nets
 // of the bench, never inside this module.
 module bench_cosim (
-    input  logic [0:23]  ctrl_in,
+    input  logic [0:24]  ctrl_in,
     input  logic [18:0]  host_in,
     output logic [0:31]  ctrl_out_low,
     output logic [32:56] ctrl_out_high,

@@ -21,6 +21,12 @@ iird     vdd       ird 30u
 rird     vdd       ird 10meg
 
 * ----------------------------------------------------------------------------
+* Power-good, high from 2 ns with a 100 ps edge from 100 Ohm
+* ----------------------------------------------------------------------------
+ven      en_source 0  pwl 0 0 2n 0 2.1n {vdd}
+ren      en_source en 100
+
+* ----------------------------------------------------------------------------
 * Clock, 400 MHz with 100 ps edges from 50 Ohm
 * ----------------------------------------------------------------------------
 vclk     clk_source 0 pulse 0 {vdd} 1.25n 100p 100p 1.15n 2.5n
@@ -30,7 +36,7 @@ cclk     clk 0 5f
 * ----------------------------------------------------------------------------
 * Sequencer bridges and buffers, and the macro
 * ----------------------------------------------------------------------------
-xlogic clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
+xlogic clk rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 + din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready valid wl_on0
 + wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9 wl_on10
 + wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0 rsl_on1
@@ -40,7 +46,7 @@ xlogic clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 + wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd 0 d_clk d_rst_n d_req
 + d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1 d_din2 d_din3 d_din4
 + d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11 d_din12 d_din13 d_din14
-+ d_din15 q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2 q_wl_on3 q_wl_on4
++ d_din15 d_en q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2 q_wl_on3 q_wl_on4
 + q_wl_on5 q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10 q_wl_on11 q_wl_on12
 + q_wl_on13 q_wl_on14 q_wl_on15 q_wl_on16 q_wl_on17 q_rsl_on0 q_rsl_on1
 + q_rsl_on2 q_rsl_on3 q_rsl_on4 q_rsl_on5 q_rsl_on6 q_rsl_on7 q_rsl_on8
@@ -48,7 +54,7 @@ xlogic clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 + q_rsl_on16 q_rsl_on17 q_rd q_wr q_se q_wdata0 q_wdata1 q_wdata2 q_wdata3
 + q_wdata4 q_wdata5 q_wdata6 q_wdata7 q_wdata8 q_wdata9 q_wdata10 q_wdata11
 + q_wdata12 q_wdata13 q_wdata14 q_wdata15 jewra_logic_io
-xjewra vdd vddh 0 vb ird wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6
+xjewra vdd vddh 0 vb ird en wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6
 + wl_on7 wl_on8 wl_on9 wl_on10 wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16
 + wl_on17 rsl_on0 rsl_on1 rsl_on2 rsl_on3 rsl_on4 rsl_on5 rsl_on6 rsl_on7
 + rsl_on8 rsl_on9 rsl_on10 rsl_on11 rsl_on12 rsl_on13 rsl_on14 rsl_on15
@@ -91,7 +97,7 @@ ahost_in [clk ready valid dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 
 + hd_dq2 hd_dq1 hd_dq0] host_adc
 abench [d_clk d_rst_n d_req d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1
 + d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11
-+ d_din12 d_din13 d_din14 d_din15 hd_clk hd_ready hd_valid hd_dq15 hd_dq14
++ d_din12 d_din13 d_din14 d_din15 d_en hd_clk hd_ready hd_valid hd_dq15 hd_dq14
 + hd_dq13 hd_dq12 hd_dq11 hd_dq10 hd_dq9 hd_dq8 hd_dq7 hd_dq6 hd_dq5 hd_dq4
 + hd_dq3 hd_dq2 hd_dq1 hd_dq0] [q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2
 + q_wl_on3 q_wl_on4 q_wl_on5 q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10

@@ -8,7 +8,8 @@
 // Bit k of each bus is index k of the d_cosim instance's own input or output
 // list, because the Icarus shim takes the leftmost bit of a port first.
 //
-//   in_bus        0 clk, 1 rst_n, 2 req, 3 we, 4-7 addr[0:3], 8-23 din[0:15]
+//   in_bus        0 clk, 1 rst_n, 2 req, 3 we, 4-7 addr[0:3], 8-23 din[0:15],
+//                 24 en
 //   out_bus_low   0 ready, 1 valid, 2-19 wl_on[0:17], 20-31 rsl_on[0:11]
 //   out_bus_high  32-37 rsl_on[12:17], 38 rd, 39 wr, 40 se, 41-56 wdata[0:15]
 //
@@ -16,7 +17,7 @@
 // port and leaves a wider port at 0.
 
 module jewra_ctrl_cosim (
-    input  logic [0:23]  in_bus,
+    input  logic [0:24]  in_bus,
     output logic [0:31]  out_bus_low,
     output logic [32:56] out_bus_high
 );
@@ -44,6 +45,7 @@ module jewra_ctrl_cosim (
     jewra_ctrl ctrl (
         .clk    (in_bus[0]),
         .rst_n  (in_bus[1]),
+        .en     (in_bus[24]),
         .req    (in_bus[2]),
         .we     (in_bus[3]),
         .addr   (addr),

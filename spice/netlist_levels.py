@@ -142,12 +142,18 @@ def column():
 # Array
 # ----------------------------------------------------------------------------
 def array():
-    header = (f".subckt array {ports('wl_on', ALL_ROWS)} {ports('rsl_on', ALL_ROWS)} "
+    header = (f".subckt array en {ports('wl_on', ALL_ROWS)} {ports('rsl_on', ALL_ROWS)} "
               f"rd wr se {ports('wdata', COLUMNS)} {ports('dout', COLUMNS)} "
               f"wlr vb vdd vddh vss {state_params()}")
     out = [BANNER.format(name="array.spice",
                          what="18 rows by 16 columns with row drivers"),
            wrap(header), ""]
+
+    out.append("* row enables and the write enable, gated by the power-good")
+    for row in range(ALL_ROWS):
+        out.append(f"xenable{row} wl_on{row} en wl_on_en{row} vdd vss enable_gate")
+    out.append("xenable_wr wr en wr_en vdd vss enable_gate")
+    out.append("")
 
     out.append("* row drivers on a wlr line along the left edge")
     for row in range(ALL_ROWS):
@@ -157,8 +163,13 @@ def array():
             previous = "wlr" if row == 1 else f"wlr{row - 1}"
             out.append(f"rwlr{row} {previous} {tap} {{r_wlr_seg}}")
             out.append(f"cwlr{row} {tap} vss {{c_wlr_seg}}")
-        out.append(f"xrow{row} wl_on{row} rsl_on{row} rd {tap} wl{row}_0 rsl{row}_0 "
+        out.append(f"xrow{row} wl_on_en{row} rsl_on{row} rd {tap} wl{row}_0 rsl{row}_0 "
                    f"vdd vddh vss {driver}")
+    out.append("")
+
+    out.append("* word lines held low on VDDH while VDD is down")
+    out.append(wrap("xhold vdd vddh vss " + " ".join(f"wl{row}_0" for row in range(ALL_ROWS))
+                    + " power_hold"))
     out.append("")
 
     out.append("* columns, each passing the row lines and V_b on")
@@ -169,7 +180,7 @@ def array():
         rslb = " ".join(f"rsl{row}_{col + 1}" for row in range(ALL_ROWS))
         vba = "vb" if col == 0 else f"vb_{col}"
         line = (f"xcolumn{col} {wla} {wlb} {rsla} {rslb} {vba} vb_{col + 1} "
-                f"wr wdata{col} rd se dout{col} vdd vss column {pass_params()}")
+                f"wr_en wdata{col} rd se dout{col} vdd vss column {pass_params()}")
         out.append(wrap(line))
     out.append(".ends array")
     return "\n".join(out) + "\n"
@@ -179,14 +190,14 @@ def array():
 # Macro
 # ----------------------------------------------------------------------------
 def jewra():
-    header = (f".subckt jewra vdd vddh vss vb ird {ports('wl_on', ALL_ROWS)} "
+    header = (f".subckt jewra vdd vddh vss vb ird en {ports('wl_on', ALL_ROWS)} "
               f"{ports('rsl_on', ALL_ROWS)} rd wr se {ports('wdata', COLUMNS)} "
               f"{ports('dout', COLUMNS)} {state_params()}")
     out = [BANNER.format(name="jewra.spice",
                          what="JEWRA analog macro: array and read bias"),
            wrap(header), ""]
     out.append("xbias ird rd wlr vdd vddh vss read_bias")
-    line = (f"xarray {ports('wl_on', ALL_ROWS)} {ports('rsl_on', ALL_ROWS)} rd wr se "
+    line = (f"xarray en {ports('wl_on', ALL_ROWS)} {ports('rsl_on', ALL_ROWS)} rd wr se "
             f"{ports('wdata', COLUMNS)} {ports('dout', COLUMNS)} wlr vb vdd vddh vss "
             f"array {pass_params()}")
     out.append(wrap(line))
