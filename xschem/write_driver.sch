@@ -235,8 +235,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 760 0 0 {name=CSD model=cap_mim_m3_1 W=3.
 C {lab_pin.sym} 2500 730 0 1 {name=l157 lab=sl}
 C {lab_pin.sym} 2500 790 0 1 {name=l158 lab=sl_dn}
 T {Read-bias switch gates} 3000 -680 0 0 0.3 0.3 {}
-T {At read-mode entry bl follows vb_on up through MVN, and MVP turns on
-under CVP, so bl steps to V_b at under 0.8 V/ns.} 3000 -650 0 0 0.15 0.15 {}
+T {At read-mode entry bl follows the slow rise of vb_on through MVN to
+V_b, and MVP turns on under CVP after it. bl settles within 6 ns.} 3000 -650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -555 0 0 {name=MP19 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -585 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 3120 -525 0 1 {name=l160 lab=vb_on_n}
@@ -247,12 +247,12 @@ C {lab_pin.sym} 3120 -435 0 1 {name=l163 lab=vb_on_n}
 C {lab_pin.sym} 3120 -375 0 1 {name=l164 lab=vb_on_tail}
 C {lab_pin.sym} 3080 -405 0 0 {name=l165 lab=rd}
 C {lab_pin.sym} 3120 -405 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -255 0 0 {name=MN18 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -255 0 0 {name=MN18 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -285 0 1 {name=l167 lab=vb_on_tail}
 C {lab_pin.sym} 3120 -225 0 1 {name=l168 lab=vss}
 C {lab_pin.sym} 3080 -255 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 3120 -255 0 1 {name=l170 lab=vss}
-T {About 15 uA} 3160 -295 0 0 0.15 0.15 {}
+T {About 100 uA} 3160 -295 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -105 0 0 {name=CVP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3100 -135 0 1 {name=l171 lab=bl}
 C {lab_pin.sym} 3100 -75 0 1 {name=l172 lab=vb_on_n}
@@ -300,12 +300,13 @@ C {lab_pin.sym} 3720 -125 0 1 {name=l200 lab=vdd}
 T {Low threshold, W 120: the gate sees only V_b (1.0 V) of drive.
 A thin pfet_01v8 drops about 0.3 V at ss_cold, and this one
 drops 13 mV or less for the column's three read currents (90 uA)} 3760 -165 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 55 0 0 {name=MVN W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 55 0 0 {name=MVN W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 25 0 1 {name=l201 lab=bl}
 C {lab_pin.sym} 3720 85 0 1 {name=l202 lab=vb}
 C {lab_pin.sym} 3680 55 0 0 {name=l203 lab=vb_on}
 C {lab_pin.sym} 3720 55 0 1 {name=l204 lab=vss}
-T {W 10: helps MVP at fast corners} 3760 15 0 0 0.15 0.15 {}
+T {Low threshold, W 10: follows vb_on up to V_b even at ss_cold,
+and helps MVP at fast corners} 3760 15 0 0 0.15 0.15 {}
 T {Source line} 4400 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -590 0 0 {name=MSU W=80 L=0.2 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 -620 0 1 {name=l205 lab=vdd}

@@ -26,12 +26,35 @@ The diagram shows one of the 16 columns and the blocks that serve all of them.
                                                    v
  jewra_ctrl --wl_on, rsl_on, rd--> wordline_driver x18 --wl[r], rsl[r]--+
    clk 400 MHz, addr[3:0], din,      (rows 0-15 storage, 16 ref P, 17 ref AP)
-   req, we, ready, valid                                                v
+   req, we, ready, valid, en         power_hold on vddh --> every wl    v
    |--wr, wdata[c], rd--> write_driver --bl, sl--> column c: 16 storage_cell
    |                      vb --> (read bias on bl)   | rl    + 2 reference_cell
    +--se, rd-----------------------------------> sense_amp --> dout[c]
                           read_core = storage rows 0-1, reference pair, sense_amp
 ```
+
+Inside the macro, `en` gates each row enable and the write pulse in an
+`enable_gate` ahead of the drivers.
+
+### 1.1 Ports
+
+The analog macro `jewra` has the ports in the following table. `jewra_ctrl`
+drives every logic input except `en`, and takes `en` itself as well.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V core supply and ground |
+| vddh | supply | 3.0 to 3.6 V word-line supply |
+| vb | input | read bias of the bit lines, 1.0 V |
+| ird | input | read current reference, 30 uA into the pin |
+| en | input | power-good of both supplies. While it is low, every word line is held at 0 and every write driver is idle, with no clock |
+| wl_on[17:0] | input | row enables, rows 16 and 17 are the P and AP references |
+| rsl_on[17:0] | input | read-select enables |
+| rd | input | read mode |
+| wr | input | write pulse |
+| se | input | sense enable |
+| wdata[15:0] | input | write data |
+| dout[15:0] | output | latched read data |
 
 ## 2. Results
 
