@@ -272,10 +272,11 @@ cvbb vbb vss {14 * c_vb_seg}
 * ----------------------------------------------------------------------------
 * Start state
 * ----------------------------------------------------------------------------
-* Row 5's write level shifter, its word line and both column pull-ups start
-* on, as flip-flops and level shifters may come up.
-.ic v(xrow5.pull_up_n)=0 v(wl5)={vddh} v(xcolumn_a.xwrite.bl_up_n)=0
-+   v(xcolumn_b.xwrite.sl_up_n)=0
+* Row 5's write level shifter and its word line start on, as a level shifter
+* may come up. The operating point is a lasting state to the junction
+* model's switching timers, so the write drivers start idle and only the
+* stuck wr can start them.
+.ic v(xrow5.pull_up_n)=0 v(wl5)={vddh}
 
 .control
 set num_threads=1
