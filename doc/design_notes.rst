@@ -62,6 +62,78 @@ with its cause and the fix that is now in the design.
    from the row enable and widening the pass device to 40 um brought it to
    0.80 ns.
 
+2.5 Unselected junctions following the bit line
+   The first write driver moved bl in about 0.2 ns. The X node of every
+   unselected cell floats while its M1 is off, so it followed bl through its
+   junction, which carried +190 and -188 uA for 0.5 to 1 ns at ff_hot in a
+   write of 0, and the read-bias switch stepped bl to V_b at read-mode entry.
+   bl now rises through a switched 1:4 current mirror whose tail is biased
+   from V_b, so the unselected X nodes share about 1 mA between them, and it
+   falls through a pull-down limited to about 1 mA. The main pull-down turns
+   on only once bl has stopped falling, held off by a Miller capacitor on its
+   gate. sl is driven the same way. The largest current of a junction that
+   is not being written is 52.7 to 84.9 uA over the corners (84.9 uA at
+   ff_hot), and bl rises at 0.78 to 1.19 V/ns between 20 and 80 % of VDD
+   (disturb bench, every corner, ``signoff sim signoff/jewra.toml
+   disturb``). sl carries little load of its own and rises at up to 2.3 V/ns
+   at ff_hot, but the unselected X nodes see it only through M1's off
+   capacitance and carry 5.4 uA or less in writes of 1.
+
+2.6 Miller-capacitor gate drive at ss_cold
+   A pull-up whose gate fell through a current limiter against a Miller
+   capacitor from bl held the slope at ff_hot but not at ss_cold. The weak
+   ss_cold PMOS needs its gate near 0.5 V, where the limiter left
+   saturation, so the slope fell from 1.2 to 0.27 V/ns, and the gate took
+   3 ns to reach its plateau, which left no write current 2.35 ns after wr.
+   A fast pre-slew stopped by a low-threshold replica overshot at ff_hot,
+   where the replica fired late. The current mirror settles without a
+   pre-slew.
+
+2.7 Read-mode entry at ss_cold
+   With a standard-threshold MVN, bl stopped at 0.7 V at ss_cold, since
+   MVN's gate reaches only VDD, and MVP's gate, pulled down through 15 uA,
+   took 14 ns to finish the step. The first read after entry returned fb3f
+   for 0000 (read bench, ss_cold). MVN is a low-threshold device and MVP's
+   gate limiter carries about 100 uA, so bl settles within 6 ns of rd at
+   every corner.
+
+2.8 Power-up
+   Flip-flops and level shifters come up in any state, and a sequencer left
+   in a write state would write as soon as the drivers were released. With
+   VDDH up and VDD down, the row drivers leave their word lines floating. The
+   macro takes en from a power-good that covers both supplies. An
+   enable_gate ANDs each row enable and the write enable with en, and
+   power_hold pulls every word line to ground from VDDH while VDD is below
+   0.82 to 0.98 V (DC sweep of the cell at each corner). The power_cycle
+   bench starts row 5's write level shifter and word line on, keeps row 5's
+   enable, the write enable and the data of two columns stuck high, holds
+   en low, and takes the supplies down and up in both orders. No junction
+   changes state at any corner, and no junction carries more than 16.7 uA
+   (power_cycle bench, every corner). With en tied high instead, the same
+   bench switches both row-5 cells. A first version also started the write
+   drivers' pull-ups on, which made the operating point a lasting write to
+   the junction model's switching timers and switched row 5 at ss_cold and
+   sf_cold before any edge. The write drivers now start idle.
+
+2.9 Read-mode exit and the rsl edges (open)
+   At read-mode exit every rsl falls from VDD while the X nodes still sit at
+   V_b, and each M2 draws its channel charge from X through the junction:
+   81 to 113 uA over the corners (disturb bench, exit_ua, 113 uA at ff_hot).
+   The selected row's and the references' rsl fall the same way at an
+   access. Delaying the fall of rsl at exit with a weak rd pull-up in the row
+   driver (W 1 L 1) let bl and X reach ground first and brought the exit to
+   21 uA at ff_hot, but MRP and MRN then conducted together in all 18 row
+   drivers, 15 mA for 5 ns, so it was not kept. The disturb row covers the
+   writes and read-mode entry, and the exit stays open.
+
+2.10 nfet_01v8 stress after the driver change
+   The slew-limited driver moved the stress figure from 2.033 to 2.018 V at
+   ff_hot (stress bench as it stands, ``signoff sim signoff/jewra.toml stress
+   --corner ff_hot``). The rising edge of wr kicks sl_dn 37 mV and bl_dn
+   19 mV above VDD through the gate capacitance of the stacks below them,
+   every row driver's rsl_dn reaches 1.981 V, and sl dips to -0.20 V when
+   its pull-down and mirror gates switch at the start of a write of 1.
+
 3. Logic
 --------
 
@@ -88,6 +160,25 @@ with its cause and the fix that is now in the design.
 3.5 d_cosim output delay
    d_cosim delays its outputs by 1 ns by default. It is set to 350 ps, a kit
    flip-flop's clock-to-output time.
+
+3.6 Reference enables on the edge of rd
+   A row driver drives VDDH while its wl_on is high and rd is low. The
+   sequencer switched rd and the reference rows' wl_on on the same edge,
+   and with a buf_2 on rd at ss_cold the P reference's word line reached
+   2.9 V for 3 ns at read-mode entry and carried 290 uA. The reference
+   enables now rise a cycle after rd and fall a cycle before it, and the
+   first access still comes four cycles after rd. The random testbench
+   checks that rd never changes while a wl_on is high, in the cycle before
+   the edge or after it, outside reset.
+
+3.7 Power-good into the sequencer
+   Flip-flops that came up in a write state would have written a row as
+   soon as the macro was enabled. en resets the sequencer at once, like
+   rst_n and with ready low, and its release passes the same two-stage
+   synchroniser. The reset test drops en at power-up and in the middle of a
+   write, with and without a clock, and checks that the outputs fall at once
+   and that the internal reset rises no earlier than the second clock edge
+   after en.
 
 4. Simulation
 -------------
