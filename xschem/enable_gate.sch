@@ -40,7 +40,7 @@ C {lab_pin.sym} 720 -620 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 720 -560 0 1 {name=l18 lab=out}
 C {lab_pin.sym} 680 -590 0 0 {name=l19 lab=out_n}
 C {lab_pin.sym} 720 -590 0 1 {name=l20 lab=vdd}
-T {W 4: drives the wr inputs of 16 write drivers (0.6 pF) in about 0.5 ns} 760 -630 0 0 0.15 0.15 {}
+T {W 4: drives the wr inputs of the 16 write drivers, about 0.6 pF} 760 -630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -440 0 0 {name=MN3 W=2 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -470 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 720 -410 0 1 {name=l22 lab=vss}

@@ -72,8 +72,8 @@ C {lab_pin.sym} 120 180 0 1 {name=l37 lab=bl_up_tail}
 C {lab_pin.sym} 120 240 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 80 210 0 0 {name=l39 lab=vb}
 C {lab_pin.sym} 120 210 0 1 {name=l40 lab=vss}
-T {Gate at V_b, not VDD: 250 to 330 uA over the corners,
-and saturated down to the 0.15 V that ss_cold leaves} 160 170 0 0 0.15 0.15 {}
+T {Gate at V_b, not VDD: 280 to 450 uA over the corners,
+and still saturated at the 0.15 V that ss_cold leaves it} 160 170 0 0 0.15 0.15 {}
 T {Bit-line current-limited pull-down} 600 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -590 0 0 {name=MP5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -620 0 1 {name=l41 lab=vdd}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 3720 -620 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 3720 -560 0 1 {name=l186 lab=bl}
 C {lab_pin.sym} 3680 -590 0 0 {name=l187 lab=bl_up_n}
 C {lab_pin.sym} 3720 -590 0 1 {name=l188 lab=vdd}
-T {About 1 mA while bl rises, 150 Ohm once it is up.
+T {Four times the tail current while bl rises.
 L 0.2 keeps the current from growing with Vds} 3760 -630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 -425 0 0 {name=MBS W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 -455 0 1 {name=l189 lab=bl}
