@@ -30,16 +30,19 @@ rird     ird_supply ird 10meg
 vbench   bench      0  pwl 0 0 2n {vdd}
 
 * ----------------------------------------------------------------------------
-* Controls, every one held low through a kit buffer
+* Controls through kit buffers: power-good high, every other one low
 * ----------------------------------------------------------------------------
 vlow     low_source 0 0
 rlow     low_source low_in 50
 xlow     low_in 0 0 bench bench low sky130_fd_sc_hd__buf_8
+vhigh    high_source 0 pwl 0 0 2n {vdd}
+rhigh    high_source high_in 50
+xhigh    high_in 0 0 bench bench high sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Macro in standby
 * ----------------------------------------------------------------------------
-xjewra vdd vddh 0 vb ird
+xjewra vdd vddh 0 vb ird high
 + low low low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low low low
 + low low low

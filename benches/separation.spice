@@ -44,11 +44,12 @@ xrd      rd_in     0 0 vdd vdd rd     sky130_fd_sc_hd__buf_16
 xaccess  access_in 0 0 vdd vdd access sky130_fd_sc_hd__buf_8
 xsense   sense_in  0 0 vdd vdd se     sky130_fd_sc_hd__buf_16
 xlow     0         0 0 vdd vdd low    sky130_fd_sc_hd__buf_8
+xhigh    vdd       0 0 vdd vdd high   sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Macro, row 0 selected, every other row opposite
 * ----------------------------------------------------------------------------
-xjewra vdd vddh 0 vb ird access low low low low low low low low low low low
+xjewra vdd vddh 0 vb ird high access low low low low low low low low low low low
 + low low low low rd rd access low low low low low low low low low
 + low low low low low low access access rd low se low low low low low low
 + low low low low low low low low low low dout0 dout1 dout2 dout3 dout4 dout5
@@ -78,51 +79,33 @@ xload14 dout14 0 0 vdd vdd dout_n14 sky130_fd_sc_hd__inv_1
 xload15 dout15 0 0 vdd vdd dout_n15 sky130_fd_sc_hd__inv_1
 
 .control
+* Each cell current is taken from the row line at its tap in the column, as
+* the current that leaves the core's rsl port: the two strap halves and the
+* tap's capacitance. No probe reaches inside the core, which is extracted.
 let worst = 1
 foreach state 0 1
-  alterparam selected_state = $state
-  reset
+  * the netlist is read for state 0, so only state 1 needs a reset
+  if $state = 1
+    alterparam selected_state = 1
+    reset
+  end
 
   * saves are cleared by reset, so they follow it
-  save @m.xjewra.xarray.xcolumn0.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn0.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn0.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn0.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn1.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn1.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn1.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn1.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn2.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn2.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn2.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn2.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn3.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn3.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn3.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn3.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn4.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn4.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn4.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn4.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn5.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn5.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn5.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn5.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn6.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn6.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn6.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn6.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn7.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn7.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn7.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn7.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn8.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn8.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn8.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn8.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn9.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn9.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn9.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn9.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn10.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn10.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn10.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn10.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn11.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn11.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn11.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn11.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn12.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn12.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn12.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn12.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn13.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn13.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn13.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn13.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn14.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn14.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn14.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn14.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn15.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn15.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.xjewra.xarray.xcolumn15.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xjewra.xarray.xcolumn15.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id]
   save v(se) v(vdd) v(xjewra.wlr)
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach row 0 16 17
+      save @r.xjewra.xarray.xcolumn{$column}.rrsla{$row}[i] @r.xjewra.xarray.xcolumn{$column}.rrslb{$row}[i] @c.xjewra.xarray.xcolumn{$column}.crsl{$row}[i]
+    end
+  end
   tran 50p 18n 0 500p
 
-  * currents at the sense-enable instant
   let half = v(vdd)[0] / 2
-  let sense = 1
+  let sense = 0
   meas tran sense when v(se)=$&half rise=1
+  if sense le 0
+    echo "ERROR: sense enable not found"
+    quit 1
+  end
 
   * wlr before the access and at sense enable, as droops in mV
   let wlr_before = 0
@@ -135,165 +118,22 @@ foreach state 0 1
   let dip_mv = (wlr_before - wlr_lowest) * 1000
   echo "wlr_droop_at_se_mv = $&droop_mv"
   echo "wlr_dip_mv = $&dip_mv"
-  meas tran cell_a find @m.xjewra.xarray.xcolumn0.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn0.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn0.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn0.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn1.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn1.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn1.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn1.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn2.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn2.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn2.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn2.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn3.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn3.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn3.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn3.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn4.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn4.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn4.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn4.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn5.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn5.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn5.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn5.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn6.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn6.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn6.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn6.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn7.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn7.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn7.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn7.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn8.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn8.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn8.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn8.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn9.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn9.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn9.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn9.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn10.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn10.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn10.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn10.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn11.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn11.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn11.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn11.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn12.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn12.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn12.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn12.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn13.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn13.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn13.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn13.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn14.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn14.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn14.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn14.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
-  end
-  meas tran cell_a find @m.xjewra.xarray.xcolumn15.xcore.x0.xm2a.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran cell_b find @m.xjewra.xarray.xcolumn15.xcore.x0.xm2b.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_p find @m.xjewra.xarray.xcolumn15.xcore.xp.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  meas tran ref_ap find @m.xjewra.xarray.xcolumn15.xcore.xap.xm2.msky130_fd_pr__nfet_01v8[id] at=$&sense
-  let cell = cell_a + cell_b
-  let reference = ref_p + ref_ap
-  let margin = (1 - 2 * $state) * (cell - reference)
-  if margin lt worst
-    let worst = margin
+
+  * currents at the sense-enable instant
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach row 0 16 17
+      let row_current = 0
+      let strap_a = @r.xjewra.xarray.xcolumn{$column}.rrsla{$row}[i]
+      let strap_b = @r.xjewra.xarray.xcolumn{$column}.rrslb{$row}[i]
+      let tap = @c.xjewra.xarray.xcolumn{$column}.crsl{$row}[i]
+      let leaving = strap_b + tap - strap_a
+      meas tran row_current find leaving at=$&sense
+      let current_{$row} = row_current
+    end
+    let margin = (1 - 2 * $state) * (current_0 - current_16 - current_17)
+    if margin lt worst
+      let worst = margin
+    end
   end
 end
 
