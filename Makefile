@@ -64,7 +64,7 @@ probes: $(PROBES)
 
 $(PROBES) &: benches/stress_pairs.py benches/stress.spice $(LEVELS) $(NETLISTS)
 	$(PYTHON) benches/stress_pairs.py benches/stress.spice --netlists build/spice \
-	    --kit-cells $(KIT_CELLS) --out build/stress
+	    --kit-cells $(KIT_CELLS) --drawn read_core --out build/stress
 
 # ----------------------------------------------------------------------------
 # Logic and bench hosts for d_cosim

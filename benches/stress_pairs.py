@@ -133,17 +133,23 @@ def flat_net(net, prefix, mapping):
     return prefix + net
 
 
-def thin_nfets(netlist):
-    """Every thin-oxide NFET under the bench's project blocks, as (path, d, g, s, b)."""
+def thin_nfets(netlist, drawn=()):
+    """Every thin-oxide NFET under the bench's project blocks, as (path, d, g, s, b).
+
+    A drawn cell is simulated as its flat extraction, in which a net n of its
+    child x1 is named x1_n, so nets below a drawn cell are named that way.
+    """
     devices = []
 
-    def walk(cell, path, mapping, depth):
+    def walk(cell, path, prefix, mapping, depth, flat):
         if depth > 20:
             raise NetlistError(f"{path}: subcircuits nest too deep")
         ports, instances = netlist.subckts[cell]
+        flat = flat or cell in drawn
         for name, nets, child in instances:
-            nets = [flat_net(net, path + ".", mapping) for net in nets]
+            nets = [flat_net(net, prefix, mapping) for net in nets]
             here = f"{path}.{name}"
+            child_prefix = f"{prefix}{name}_" if flat else f"{here}."
             if child in THIN_NFETS:
                 if len(nets) != 4:
                     raise NetlistError(f"{here}: {child} needs four terminals")
@@ -154,7 +160,7 @@ def thin_nfets(netlist):
                 expected = netlist.subckts[child][0]
                 if len(nets) != len(expected):
                     raise NetlistError(f"{here}: {len(nets)} nets for the {len(expected)} ports of {child}")
-                walk(child, here, dict(zip(expected, nets)), depth + 1)
+                walk(child, here, child_prefix, dict(zip(expected, nets)), depth + 1, flat)
             else:
                 raise NetlistError(f"{here}: no netlist defines {child}")
 
@@ -168,7 +174,7 @@ def thin_nfets(netlist):
         if len(nets) != len(ports):
             raise NetlistError(f"{name}: {len(nets)} nets for the {len(ports)} ports of {cell}")
         nets = ["0" if net in GROUND else net for net in nets]
-        walk(cell, name, dict(zip(ports, nets)), 0)
+        walk(cell, name, name + ".", dict(zip(ports, nets)), 0, False)
         blocks += 1
     if not blocks:
         raise NetlistError("the bench holds no project block")
@@ -226,6 +232,8 @@ def main(argv=None):
     parser.add_argument("--kit-cells", required=True)
     parser.add_argument("--root", default=".")
     parser.add_argument("--out", default="build/stress")
+    parser.add_argument("--drawn", action="append", default=[],
+                        help="a cell simulated as its flat extraction")
     args = parser.parse_args(argv)
 
     root = pathlib.Path(args.root).resolve()
@@ -238,7 +246,7 @@ def main(argv=None):
     netlist.read(args.deck, root, has_title=True)
     netlist.read_kit_cells(args.kit_cells, netlist.kit_cells_used())
 
-    devices = thin_nfets(netlist)
+    devices = thin_nfets(netlist, set(args.drawn))
     pairs = terminal_pairs(devices)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -47,6 +47,16 @@ def test_known_devices():
     ]
 
 
+def test_drawn_cell_nets_are_flat():
+    devices = pairs_module.thin_nfets(read_case(), drawn={"block"})
+    assert sorted(devices) == [
+        ("xblock.xcell.xm2", "rl", "xblock.x", "xblock.rsl", "0"),
+        ("xblock.xcell.xm3", "rl", "xblock.x", "rl", "0"),
+        ("xblock.xdrive.x1.x0", "0", "xblock.xdrive_mid", "xblock.xdrive_out_n", "0"),
+        ("xblock.xdrive.xmn1", "xblock.xdrive_mid", "in", "0", "0"),
+    ]
+
+
 def test_known_pairs():
     pairs = pairs_module.terminal_pairs(pairs_module.thin_nfets(read_case()))
     assert pairs == [
