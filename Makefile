@@ -8,6 +8,7 @@ PDK_ROOT     ?= /opt/pdk
 PDK          ?= sky130A
 XSCHEMRC     := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON       ?= python3
+PYTHON_EXE   ?= python3
 CONFIG       := signoff/jewra.toml
 
 SCHEMATICS   := $(wildcard xschem/*.sch)
@@ -117,6 +118,18 @@ corners: all
 
 core: all
 	signoff run signoff/jewra_core.toml
+	$(PYTHON_EXE) doc/layout_png.py
+
+# Each block's shortest bench at the crossings that the ranges allow, once,
+# outside CI. The offset bench runs without mismatch for its systematic trip.
+CROSSINGS := ff_hot_low ss_cold_low_rc ff_hot_high_rc
+crossings: all
+	for corner in $(CROSSINGS); do \
+	    for bench in write disturb readcur power_cycle idle; do \
+	        signoff sim benches/crossings/jewra_crossings.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	    signoff sim benches/crossings/jewra_crossings.toml offset --corner $$corner --samples 0 || exit 1; \
+	done
 
 test: all pytest signoff
 

@@ -436,22 +436,65 @@ with its cause and the fix that is now in the design.
 ----------------
 
 5.1 nfet_01v8 stress at ff_hot
-   The row is missed at 2.183 V against 1.98 V, a limit equal to VDD, so no
+   The row is missed at 2.198 V against 1.98 V, a limit equal to VDD, so no
    thin-oxide node may pass a rail while another terminal of the same device
-   sits at the other one. Since the bench probes every pair (section 4.13),
-   the worst is the sense amplifier's clamp: rl falls about 0.2 V below
-   ground at the end of a write while its gate rd_n sits at VDD (2.183 V),
-   and the write driver's din_n is kicked 88 mV above VDD (2.068 V). Input edges kick the write driver's gate nodes
-   sl_dn and bl_dn 52 and 14 mV above VDD, the falling 3.6 V word line pulls
-   sl below ground through M1 while sl_dn is at VDD (1.986 V), and rsl dips
-   2 to 3 mV below ground at the end of every write (1.982 V). Three drawn
-   attempts are recorded: the custom-gate driver (2.033 V), smaller NAND
-   pull-ups (2.009 V), and a separate foot for each line gate (1.990 V), which
-   was rejected because its floating foot put 2.215 V across a device that
-   the bench then did not probe. These three figures come from the earlier
-   bench, which probed the cells and the drivers' output devices only.
+   sits at the other one. With every pair probed (section 4.13) and the
+   slew-limited driver (section 2.10), the worst pair is rd against the write
+   driver's vb_on_n: the Miller capacitor that slows the read-bias switch
+   couples the rising bit line of a write of 0 into vb_on_n and lifts it
+   0.22 V above VDD while MN17's gate sits at 0 (``signoff sim
+   signoff/jewra.toml stress --corner ff_hot`` on the merged tree). Before the
+   driver change the worst was rl at the sense amplifier's clamp, 0.2 V below
+   ground at the end of a write (2.183 V). Three drawn attempts are recorded:
+   the custom-gate driver (2.033 V), smaller NAND pull-ups (2.009 V), and a
+   separate foot for each line gate (1.990 V), which was rejected because its
+   floating foot put 2.215 V across a device that the bench then did not
+   probe. These three figures come from the earlier bench, which probed the
+   cells and the drivers' output devices only. The row stays open with its
+   present figure.
 
 5.2 Cell current against I_rd
    The 2 % rule of the review (R2) is the row read_tracking. It is missed at
    every corner, from 2.0 % at tt to 5.8 % at ss_cold, and entry 1.14 gives
    the figures and the three attempts.
+
+6. Layout
+---------
+
+6.1 Gate contacts of a short multi-finger device
+   For a multi-finger device shorter than 0.26 um the kit's generator puts
+   the gate contacts on both ends in turn, so the W 32 L 0.15 read-mode switch
+   had contacts on the side where its strips leave for the channel. The
+   switch is drawn as two single fingers of W 16, which LVS merges.
+
+6.2 Via pads between 0.15 um fingers
+   A 0.4 um via1 pad on one strip of a 0.15 um device left 0.125 um to the
+   next strip (met1.2). Strips at that pitch take a 0.26 um via1, and every
+   via2 pad stays within the 0.3 um height of the metal2 line under it,
+   because 0.5 um pads on lines at a 0.5 um pitch came 0.1 um from the next
+   line.
+
+6.3 Implant spacing to the kit cells
+   The substrate tap above the output latch's kit cells put its p+ implant
+   within 0.38 um of theirs (KLayout psdm.1, which Magic's rules do not
+   check). The row of kit cells sits 0.4 um lower.
+
+6.4 Latch-up distance of the tall mirrors
+   With W 16 mirror units the lower ends of the diffusion were more than
+   15 um from the well tap above the row (Magic LU.3). A second tap runs
+   below the row on local interconnect only, because the gate stubs cross it
+   on metal1, and joins the supply rail at the right end.
+
+6.5 Probes inside the drawn core
+   The separation bench read the read transistors' currents through their
+   device names, which the extraction renumbers, and the stress probes named
+   nets below the sense amplifier as in the schematic (xcore.xsense.out_cell),
+   which the flat extraction calls xcore.xsense_out_cell. Each cell current
+   is now taken from its row line at the tap in the column (both strap
+   halves and the tap capacitance, within 0.1 % of the device current in a
+   schematic run at tt), and benches/stress_pairs.py names nets below a drawn
+   cell as its extraction does.
+
+6.6 Cell views written beside the project
+   Magic's writeall put the generator's cell views into the folder it was
+   started in. The script writes the GDS alone.
