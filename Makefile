@@ -118,6 +118,7 @@ corners: all
 
 core: all
 	signoff run signoff/jewra_core.toml
+	signoff sim $(CONFIG) read --corner tt
 	$(PYTHON_EXE) doc/layout_png.py
 
 # Each block's shortest bench at the crossings that the ranges allow, once,

@@ -298,17 +298,21 @@ foreach net {x0 xp xap x1} {
 # ----------------------------------------------------------------------------
 # Each mirror device is two units in the order ABCDDCBA with a dummy at each
 # end, so the four share one centroid. All strips leave upward into a channel
-# of metal2 lines, and every gate contact is below the row.
+# of metal2 lines, and every gate contact is below the row. The latch outputs
+# rise through a gap at the centre of the row, where no strip lies under
+# them, and each output line in the channel runs between two supply lines,
+# so that both sides of the latch see the same coupling.
 set mirror_w    16.0
 set mirror_l    2.0
 set p_bottom    2.0
 set p_y         [expr {$p_bottom + $mirror_w / 2}]
 set p_top       [expr {$p_bottom + $mirror_w}]
 set p_pitch     [expr {$mirror_l + 1.0}]
+set p_gap       1.6
 set p_names {pdummy_left md1_a mo1_a md2_a mo2_a mo2_b md2_b mo1_b md1_b pdummy_right}
 set index 0
 foreach name $p_names {
-    set p_x($name) [expr {22.0 + $mirror_l / 2 + $index * $p_pitch}]
+    set p_x($name) [expr {22.0 + $mirror_l / 2 + $index * $p_pitch + ($index > 4) * $p_gap}]
     device sky130_fd_pr__pfet_01v8_lvt $name $p_x($name) $p_y $mirror_w $mirror_l 1 bottom
     incr index
 }
@@ -325,14 +329,13 @@ foreach name $switch_names {
     incr index
 }
 
+set centre [expr {($p_x(mo2_a) + $p_x(mo2_b)) / 2}]
+set p_lines {rl tail rlr vdd out_cell vdd_mid out_ref vdd_top}
 set index 0
-foreach net {rl out_cell rlr out_ref tail vdd} {
+foreach net $p_lines {
     set p_line($net) [expr {$p_top + 0.6 + 0.5 * $index}]
-    incr index
-}
-set sa_left  20.3
-foreach net {rl rlr out_cell out_ref tail vdd} {
     rect metal2 22.0 [expr {$p_line($net) - 0.15}] [expr {$sa_end + 0.3}] [expr {$p_line($net) + 0.15}]
+    incr index
 }
 
 array set p_drain {md1_a rl mo1_a out_cell md2_a rlr mo2_a out_ref
@@ -342,16 +345,18 @@ foreach name [array names p_drain] {
     contact via1 [extend $name 1 [expr {$p_line($p_drain($name)) + 0.2}]] $p_line($p_drain($name))
 }
 # Dummies and switch sources run on up into the tap rail
-set tap_y [expr {$p_top + 3.9}]
+set tap_y [expr {$p_top + 4.9}]
 foreach name {pdummy_left pdummy_right} {
     set cover [expr {$mirror_l / 2 + 0.26}]
     rect metal1 [expr {$p_x($name) - $cover}] [expr {$p_y - $mirror_w / 2 - 0.45}] \
         [expr {$p_x($name) + $cover}] [expr {$p_y + $mirror_w / 2}]
-    contact via1 [extend $name 0 $tap_y] $p_line(vdd)
+    set x [extend $name 0 $tap_y]
     extend $name 1 $tap_y
+    foreach net {vdd vdd_mid vdd_top} { contact via1 $x $p_line($net) }
 }
 foreach name $switch_names {
-    contact via1n [extend $name 0 $tap_y] $p_line(vdd)
+    set x [extend $name 0 $tap_y]
+    foreach net {vdd vdd_mid vdd_top} { contact via1n $x $p_line($net) }
     contact via1n [extend $name 1 [expr {$p_line(tail) + 0.16}]] $p_line(tail)
     set switch_bar [gate_bar $name bottom]
 }
@@ -412,7 +417,7 @@ rect metal1 [expr {$sa_end - 0.1}] $low_tap_y [expr {$sa_end + 0.3}] $tap_y
 # contacts are above the row and strips leave downward into a channel.
 set latch_w 2.0
 set latch_l 1.0
-set n_top  -2.5
+set n_top  -3.0
 set n_names {ndummy_left mn1_a mn2_a mn2_b mn1_b ndummy_right}
 set index 0
 foreach name $n_names {
@@ -420,19 +425,22 @@ foreach name $n_names {
     device sky130_fd_pr__nfet_01v8 $name $n_x($name) [expr {$n_top - $latch_w / 2}] $latch_w $latch_l 1 top
     incr index
 }
+set small_left [expr {$centre + 3.0}]
+set n_end [expr {$small_left + 5.5}]
 set index 0
 foreach name {mc1 mc2 mr1 mr2} {
-    set n_x($name) [expr {35.0 + $index * 1.5}]
+    set n_x($name) [expr {$small_left + $index * 1.5}]
     device sky130_fd_pr__nfet_01v8 $name $n_x($name) [expr {$n_top - 0.5}] 1.0 0.15 1 top
     incr index
 }
 
-array set n_line {vss -5.1 out_cell -5.6 out_ref -6.1 rl -6.6 rlr -7.1}
-foreach net {vss out_cell out_ref} {
-    rect metal2 21.6 [expr {$n_line($net) - 0.15}] 40.5 [expr {$n_line($net) + 0.15}]
+# As above, each latch output line runs between two ground lines
+array set n_line {vss -5.6 out_cell -6.1 vss_mid -6.6 out_ref -7.1 vss_low -7.6 rl -8.1 rlr -8.6}
+foreach net {vss out_cell vss_mid out_ref vss_low} {
+    rect metal2 21.6 [expr {$n_line($net) - 0.15}] $n_end [expr {$n_line($net) + 0.15}]
 }
 foreach net {rl rlr} {
-    rect metal2 [expr {$riser_x($net) - 0.2}] [expr {$n_line($net) - 0.15}] 40.5 [expr {$n_line($net) + 0.15}]
+    rect metal2 [expr {$riser_x($net) - 0.2}] [expr {$n_line($net) - 0.15}] $n_end [expr {$n_line($net) + 0.15}]
     contact via2 $riser_x($net) $n_line($net)
     rect metal3 [expr {$riser_x($net) - 0.15}] $n_line($net) [expr {$riser_x($net) + 0.15}] $line_y($net)
 }
@@ -448,17 +456,22 @@ foreach name {ndummy_left ndummy_right} {
     set cover [expr {$latch_l / 2 + 0.26}]
     rect metal1 [expr {$n_x($name) - $cover}] $n_top [expr {$n_x($name) + $cover}] [expr {$n_top + 0.45}]
     rect metal1 [expr {$n_x($name) - $cover}] [expr {$n_top - $latch_w}] [expr {$n_x($name) + $cover}] $n_top
-    contact via1 [extend $name 0 [expr {$n_line(vss) - 0.2}]] $n_line(vss)
+    set x [extend $name 0 [expr {$n_line(vss_low) - 0.2}]]
+    foreach net {vss vss_mid vss_low} { contact via1 $x $n_line($net) }
 }
 
-# Gate lines above the row: the latch pair crosses over, and the clamps and
-# resets take rd_n and se_n
-array set gate_line {out_cell -0.85 out_ref -1.35 se_n -0.85 rd_n -1.35}
-foreach net {out_cell out_ref} {
-    rect metal2 22.0 [expr {$gate_line($net) - 0.15}] 33.8 [expr {$gate_line($net) + 0.15}]
+# Gate lines above the row: the latch pair crosses over between ground
+# lines, and the clamps and resets take rd_n and se_n
+array set gate_line {vss_high -0.75 out_cell -1.25 vss_gate -1.75 out_ref -2.25 vss_low_gate -2.75 se_n -1.25 rd_n -2.25}
+foreach net {vss_high out_cell vss_gate out_ref vss_low_gate} {
+    rect metal2 22.0 [expr {$gate_line($net) - 0.15}] [expr {$centre + 0.6}] [expr {$gate_line($net) + 0.15}]
 }
-rect metal2 34.6 [expr {$gate_line(se_n) - 0.15}] 40.5 [expr {$gate_line(se_n) + 0.15}]
-rect metal2 34.6 [expr {$gate_line(rd_n) - 0.15}] [expr {($p_x(ms_0) + $p_x(ms_1)) / 2 + 0.25}] [expr {$gate_line(rd_n) + 0.15}]
+set x $n_x(ndummy_left)
+rect metal1 [expr {$x - 0.2}] $n_top [expr {$x + 0.2}] [expr {$gate_line(vss_high) + 0.16}]
+foreach net {vss_high vss_gate vss_low_gate} { contact via1n $x $gate_line($net) }
+set control_left [expr {$small_left - 0.4}]
+rect metal2 $control_left [expr {$gate_line(se_n) - 0.15}] $n_end [expr {$gate_line(se_n) + 0.15}]
+rect metal2 $control_left [expr {$gate_line(rd_n) - 0.15}] [expr {($p_x(ms_0) + $p_x(ms_1)) / 2 + 0.25}] [expr {$gate_line(rd_n) + 0.15}]
 
 set gate_y [gate_bar mn1_a top]
 foreach group {{mn1_a mn1_a out_ref} {mn2_a mn2_b out_cell} {mn1_b mn1_b out_ref}
@@ -474,9 +487,9 @@ foreach group {{mn1_a mn1_a out_ref} {mn2_a mn2_b out_cell} {mn1_b mn1_b out_ref
     contact via1 $x $gate_line($net)
 }
 
-# Latch outputs rise to the mirror channel and fall to the reset and
-# clamp channel
-array set out_x {out_cell 33.8 out_ref 33.1}
+# Latch outputs rise through the gap in the mirror row to the mirror channel
+# and fall to the reset and clamp channel
+array set out_x [list out_cell [expr {$centre - 0.35}] out_ref [expr {$centre + 0.35}]]
 foreach net {out_cell out_ref} {
     set x $out_x($net)
     foreach y [list $p_line($net) $gate_line($net) $n_line($net)] {
@@ -496,8 +509,9 @@ contact via1 $x $gate_line(rd_n)
 # Kit cells in one row on their own rails. The row's ground joins the
 # substrate tap and the lower ground rail of the cells, and its supply rises
 # to the mirror channel's vdd line on the right.
-set cell_y -11.9
-array set cell_x {x3 24.0 x4 27.0 tap 30.2 x2 34.0 x1 37.5}
+set ptap_y -9.4
+set cell_y [expr {$ptap_y - 4.0}]
+array set cell_x [list x3 24.0 x4 27.0 tap 30.2 x2 [expr {$small_left - 0.9}] x1 [expr {$small_left + 2.6}]]
 array set cell_kind {x3 nor2_1 x4 nor2_1 tap tapvpwrvgnd_1 x2 inv_1 x1 inv_1}
 foreach name {x3 x4 tap x2 x1} {
     box $cell_x($name)um ${cell_y}um $cell_x($name)um ${cell_y}um
@@ -507,20 +521,19 @@ foreach name {x3 x4 tap x2 x1} {
 rect nwell 21.6 [expr {$cell_y + 1.305}] [expr {$sa_end + 0.2}] [expr {$cell_y + 2.91}]
 set vgnd $cell_y
 set vpwr [expr {$cell_y + 2.72}]
-rect metal1 20.7 [expr {$vgnd - 0.24}] 41.5 [expr {$vgnd + 0.24}]
+rect metal1 20.7 [expr {$vgnd - 0.24}] [expr {$cell_x(x1) + 1.38}] [expr {$vgnd + 0.24}]
 rect metal1 22.0 [expr {$vpwr - 0.24}] $sa_end [expr {$vpwr + 0.24}]
 
 # Substrate tap for the latch row, and the ground ties
-set ptap_y -7.9
-ptap 21.2 45.0 $ptap_y
-rect metal1 20.7 [expr {$ptap_y - 0.2}] 45.2 [expr {$ptap_y + 0.2}]
-for {set x 21.4} {$x < 44.9} {set x [expr {$x + 1.0}]} {
+ptap 21.2 [expr {$sa_end - 0.8}] $ptap_y
+rect metal1 20.7 [expr {$ptap_y - 0.2}] [expr {$sa_end - 0.6}] [expr {$ptap_y + 0.2}]
+for {set x 21.4} {$x < $sa_end - 0.9} {set x [expr {$x + 1.0}]} {
     rect viali $x [expr {$ptap_y - 0.085}] [expr {$x + 0.17}] [expr {$ptap_y + 0.085}]
 }
-rect metal1 20.7 -12.8 21.1 $ptap_y
+rect metal1 20.7 [expr {$vgnd - 0.24}] 21.1 $ptap_y
 rect metal1 $right -12.8 21.1 -12.4
 rect metal1 21.6 $ptap_y 22.0 $n_line(vss)
-contact via1 21.8 $n_line(vss)
+foreach net {vss vss_mid vss_low} { contact via1 21.8 $n_line($net) }
 
 set x [expr {$sa_end - 0.2}]
 contact via1 $x $vpwr
@@ -548,7 +561,6 @@ foreach {name net} {x1 rd_n x2 se_n} {
     pin_via $x $y
     contact via2 $x $y
     rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $gate_line($net)
-    rect metal2 [expr {$x - 0.225}] [expr {$gate_line($net) - 0.15}] 34.6 [expr {$gate_line($net) + 0.15}]
     contact via2 $x $gate_line($net)
 }
 
@@ -564,7 +576,7 @@ foreach {name net} {x3 out_cell x4 out_ref} {
 
 # Cross-coupled output NOR pair on two metal2 lines below the row: each pin
 # steps aside on metal2 and drops on metal3
-array set out_line {dout -12.55 dout_n -13.05}
+array set out_line [list dout [expr {$cell_y - 0.65}] dout_n [expr {$cell_y - 1.15}]]
 foreach {name pin_x pin_y net side} {
     x3 0.26 2.0  dout   -0.3
     x3 0.26 1.2  dout_n -1.0
