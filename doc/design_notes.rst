@@ -498,3 +498,17 @@ with its cause and the fix that is now in the design.
 6.6 Cell views written beside the project
    Magic's writeall put the generator's cell views into the folder it was
    started in. The script writes the GDS alone.
+
+6.7 Layout offset of the sense amplifier
+   The first drawn core moved the trip current with mismatch off from
+   -0.12 to 0.17 uA on the schematic to -0.83 to -0.97 uA at the five corners
+   (offset bench, ``--samples 0``), 0.11 to 0.17 of the worst separation.
+   The latch outputs rose on metal3 right over the strips of one mirror unit,
+   and their lines in both channels had different neighbours: out_ref
+   coupled 8.5 fF to the mirror tail against 5.1 fF for out_cell, and rlr
+   coupled 5.5 fF to out_cell against 2.6 fF from rl to out_ref. The outputs
+   now rise through a 1.6 um gap at the centre of the mirror row, each output
+   line runs between two supply or ground lines in both channels, and rl and
+   rlr sit on either side of the tail line. The two outputs carry 35.6 and
+   35.5 fF, and the trip is 0.08 to 0.13 uA (0.010 to 0.021 of the worst
+   separation) at the five corners.
