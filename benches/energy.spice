@@ -17,15 +17,15 @@ JEWRA energy: one 16-bit read in a burst, every supply and V_b
 .control
 save v(vdd) v(vddh) v(vb_source) i(vdd) i(vddh) i(vvb) v(wl_on0)
 
-* The run ends a cycle after the measured read, near 132 ns, and leaves out the
+* The run ends a cycle after the measured read, near 117 ns, and leaves out the
 * rest of the burst, which the read bench covers.
-tran 50p 132.5n 0 500p
+tran 50p 117.5n 0 500p
 
 * One read is three cycles, from a word-line enable in the middle of the burst.
 * The bench read current comes from vdd, so I_rd is in the vdd term.
 let half = v(vdd)[0] / 2
 let start = 1
-meas tran start when v(wl_on0)=$&half rise=3
+meas tran start when v(wl_on0)=$&half rise=2
 let finish = start + 7.5n
 if finish gt time[length(time) - 1]
   echo "error: the measured read does not end inside the run"

@@ -19,7 +19,7 @@ module host_read (
     output logic        done,
     output logic [3:0]  reads_ok
 );
-    localparam int BURST = 8;
+    localparam int BURST = 4;
     localparam int PAUSE = 8;
 
     typedef enum logic [2:0] {RESET, WAIT_READY, FIRST, PAUSING, BURSTING, DRAIN, FINISHED} phase_t;

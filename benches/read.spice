@@ -28,7 +28,7 @@ let worst = 0
 let first = 0
 
 * Reads of row 1: every output rises
-foreach count 1 2 3 4
+foreach count 1 2
   let start = 1
   meas tran start when v(wl_on1)=$&half rise=$count
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -45,7 +45,7 @@ foreach count 1 2 3 4
 end
 
 * Reads of row 0 in the burst: every output falls
-foreach count 2 3 4 5
+foreach count 2 3
   let start = 1
   meas tran start when v(wl_on0)=$&half rise=$count
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -432,6 +432,23 @@ with its cause and the fix that is now in the design.
    2.033 to 2.183 V at ff_hot (section 5.1), and the write current at ss_cold
    moved from 276.0 to 276.4 uA.
 
+4.14 CPU time after the driver and read-path changes
+   The slew-limited write driver (56 devices against 24), the gated read
+   bias and the drawn core made the whole-macro runs slower: func_corners at
+   tt took 8.8 CPU-minutes and read 6.1 against 6.0 and 4.3 before. A
+   profile of 100 ns of func_corners gave 24 s to read and expand the
+   netlist and 30 ms for each Newton iteration, two thirds of it in device
+   evaluation, so the cost follows the device count and the simulated time.
+   The read bench's burst is four reads instead of eight, which keeps the
+   first read after read-mode entry and back-to-back reads of both rows and
+   moved no access time (7.245 ns at tt), and takes 4.5 minutes. The energy
+   bench measures the second read of row 0 in the burst and ends 15 ns
+   earlier (69.7 against 70.7 pJ for the third, 3.9 minutes). The 28 off load
+   fingers of rlr in each column are one instance with m, which saved 5 % of
+   func_corners. Setting the junction states of the separation bench's
+   second state with alter instead of a reset saved nothing, so the reset
+   stays.
+
 5. Open failures
 ----------------
 

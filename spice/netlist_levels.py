@@ -83,10 +83,10 @@ def pass_params():
 # ----------------------------------------------------------------------------
 # Column
 # ----------------------------------------------------------------------------
-# One M2 finger of the storage cell (W 3, L 1.5), gate and source grounded,
+# M2 fingers of the storage cell (W 3, L 1.5), gate and source grounded,
 # with the diffusion areas and perimeters of the kit's xschem symbol
-DUMMY_FINGER = ("sky130_fd_pr__nfet_01v8 l=1.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 "
-                "ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1")
+LOAD_FINGERS = ("sky130_fd_pr__nfet_01v8 l=1.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 "
+                "ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m={count}")
 
 def column():
     header = (f".subckt column {ports('wla', ALL_ROWS)} {ports('wlb', ALL_ROWS)} "
@@ -116,8 +116,6 @@ def column():
     out.append("")
 
     out.append("* storage rows above the core")
-    out.append("* rlr runs beside rl, and each row adds two off M2 fingers to it, so the")
-    out.append("* two sense inputs carry the same drains and line")
     for row in range(2, ROWS):
         below = row - 1
         out.append(f"rbl{row} bl{below} bl{row} {{r_bl_seg}}")
@@ -130,8 +128,16 @@ def column():
         out.append(f"crlr{row} rlr{row} vss {{c_rl_seg}}")
         out.append(f"xcell{row} x{row} sl{row} wlm{row} rl{row} rslm{row} vss storage_cell")
         out.append(f"xjunction{row} bl{row} x{row} mtj rp={{rp}} rap={{rap}} state0={{s{row}}}")
-        for finger in "ab":
-            out.append(wrap(f"xload{row}{finger} rlr{row} vss vss vss {DUMMY_FINGER}"))
+    out.append("")
+
+    # The load fingers are off and equal, and the line between rows is a few
+    # ohms, so they are one instance in the middle of the column.
+    middle = (2 + ROWS - 1) // 2
+    fingers = 2 * (ROWS - 2)
+    out.append("* rlr runs beside rl, and each storage row adds two off M2 fingers to it,")
+    out.append("* so the two sense inputs carry the same drains and line. The fingers of")
+    out.append("* rows 2 to 15 are off and equal, so they are one instance with m.")
+    out.append(wrap(f"xload rlr{middle} vss vss vss {LOAD_FINGERS.format(count=fingers)}"))
     out.append("")
 
     out.append("* row lines across this column, tapped at the middle")
