@@ -3,13 +3,13 @@
 # results_table.py
 # Copies the last sign-off table into the README
 # ============================================================================
-"""Write the results table of README.md from a whole sign-off run.
+"""Write a results table of README.md from a whole sign-off run.
 
-Usage: python3 doc/results_table.py [RUN_FOLDER]
+Usage: python3 doc/results_table.py [NAME]
 
-RUN_FOLDER defaults to build/signoff/jewra, the folder that
-`signoff run signoff/jewra.toml` fills. The README section between the
-results markers is replaced; the rest of the file is left as it is.
+NAME is the configuration (jewra by default), whose run fills
+build/signoff/NAME. The README section between that configuration's results
+markers is replaced; the rest of the file is left as it is.
 """
 
 import datetime
@@ -17,8 +17,9 @@ import json
 import pathlib
 import sys
 
-BEGIN = "<!-- results begin -->"
-END = "<!-- results end -->"
+
+def markers(name):
+    return f"<!-- results begin {name} -->", f"<!-- results end {name} -->"
 
 
 def read_run(folder):
@@ -34,22 +35,24 @@ def read_run(folder):
     return rows, verdict, stamp
 
 
-def section(rows, verdict, stamp):
-    run = f"`signoff run signoff/jewra.toml` of {stamp:%Y-%m-%d %H:%M} UTC, verdict {verdict}"
-    return "\n".join([BEGIN, "", f"Every figure in this table comes from {run}.", ""]
-                     + rows + ["", END])
+def section(name, rows, verdict, stamp):
+    begin, end = markers(name)
+    run = f"`signoff run signoff/{name}.toml` of {stamp:%Y-%m-%d %H:%M} UTC, verdict {verdict}"
+    return "\n".join([begin, "", f"Every figure in this table comes from {run}.", ""]
+                     + rows + ["", end])
 
 
-def replace(readme, text):
-    start = readme.index(BEGIN)
-    stop = readme.index(END) + len(END)
+def replace(name, readme, text):
+    begin, end = markers(name)
+    start = readme.index(begin)
+    stop = readme.index(end) + len(end)
     return readme[:start] + text + readme[stop:]
 
 
-def main(folder="build/signoff/jewra", readme="README.md"):
-    rows, verdict, stamp = read_run(folder)
+def main(name="jewra", folder=None, readme="README.md"):
+    rows, verdict, stamp = read_run(folder or pathlib.Path("build/signoff") / name)
     path = pathlib.Path(readme)
-    path.write_text(replace(path.read_text(), section(rows, verdict, stamp)))
+    path.write_text(replace(name, path.read_text(), section(name, rows, verdict, stamp)))
 
 
 if __name__ == "__main__":
