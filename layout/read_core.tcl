@@ -555,23 +555,19 @@ foreach {name net} {x1 rd x2 se} {
     pin_via $x [expr {$cell_y + 1.195}]
     pin $net metal2 $x [expr {$cell_y + 1.195}]
 }
-foreach {name net} {x1 rd_n x2 se_n} {
-    set x [expr {$cell_x($name) + 0.885}]
-    set y [expr {$cell_y + 2.0}]
+proc pin_riser {x y target} {
     pin_via $x $y
     contact via2 $x $y
-    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $gate_line($net)
-    contact via2 $x $gate_line($net)
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $target
+    contact via2 $x $target
+}
+foreach {name net} {x1 rd_n x2 se_n} {
+    pin_riser [expr {$cell_x($name) + 0.885}] [expr {$cell_y + 2.0}] $gate_line($net)
 }
 
 # Output latch inputs from the latch channel
 foreach {name net} {x3 out_cell x4 out_ref} {
-    set x [expr {$cell_x($name) + 1.12}]
-    set y [expr {$cell_y + 1.2}]
-    pin_via $x $y
-    contact via2 $x $y
-    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $n_line($net)
-    contact via2 $x $n_line($net)
+    pin_riser [expr {$cell_x($name) + 1.12}] [expr {$cell_y + 1.2}] $n_line($net)
 }
 
 # Cross-coupled output NOR pair on two metal2 lines below the row: each pin
