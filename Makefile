@@ -123,14 +123,17 @@ core: all
 
 # Each block's shortest bench at the crossings that the ranges allow, once,
 # outside CI. The offset bench runs without mismatch for its systematic trip.
+# Every run goes ahead after a miss, and any miss fails the target at the end.
 CROSSINGS := ff_hot_low ss_cold_low_rc ff_hot_high_rc
 crossings: all
+	status=0; \
 	for corner in $(CROSSINGS); do \
 	    for bench in write disturb readcur power_cycle idle; do \
-	        signoff sim benches/crossings/jewra_crossings.toml $$bench --corner $$corner || exit 1; \
+	        signoff sim benches/crossings/jewra_crossings.toml $$bench --corner $$corner || status=1; \
 	    done; \
-	    signoff sim benches/crossings/jewra_crossings.toml offset --corner $$corner --samples 0 || exit 1; \
-	done
+	    signoff sim benches/crossings/jewra_crossings.toml offset --corner $$corner --samples 0 || status=1; \
+	done; \
+	exit $$status
 
 test: all pytest signoff
 
