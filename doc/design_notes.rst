@@ -471,9 +471,10 @@ with its cause and the fix that is now in the design.
    present figure.
 
 5.2 Cell current against I_rd
-   The 2 % rule of the review (R2) is the row read_tracking. It is missed at
-   every corner, from 2.0 % at tt to 5.8 % at ss_cold, and entry 1.14 gives
-   the figures and the three attempts.
+   The 2 % rule of the review (R2) is the row read_tracking. With the drawn
+   core it is met at tt (1.71 %) and missed at the other four corners, up to
+   6.53 % at ss_cold (whole sign-off run of the README, section 2). Entry
+   1.14 gives the three attempts.
 
 6. Layout
 ---------

@@ -14,7 +14,9 @@ from the kit's model cards, and the plan was fixed before the first circuit.
 A second reading of the plan added cases C1 to C3. The following table lists
 every finding with the case that fails, its severity, the fix, and the bench
 or run that covers it. Run A is `.ci/run` on a clean clone of the tree on
-2026-12-20, which ran `signoff run signoff/jewra.toml` on the schematic.
+2026-12-20, which ran `signoff run signoff/jewra.toml` on the schematic. Run B
+is `.ci/run` on a clean clone on 2026-12-21, with the read core drawn and
+extracted in every bench of the macro (README, section 2).
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +105,13 @@ or run that covers it. Run A is `.ci/run` on a clean clone of the tree on
      - Power-up with VDDH up and VDD rising can leave a word line and the
        write drivers on before reset acts, so a stored word is lost.
      - serious
-     - Not built yet. The rule is that word-line and write drivers must
-       hold their lines idle, without a clock, until both supplies and
-       reset are valid, shown by a bench that writes, cycles both supplies
-       and reads.
-     - listed as open in signoff/pending
+     - The input en from a power-good of both supplies gates every row
+       enable and the write pulse in enable_gate and holds jewra_ctrl in
+       reset with a synchronised release. power_hold pulls every word line
+       to 0 from VDDH while VDD is below 0.82 to 0.98 V.
+     - power_cycle (worst states forced, both supply orders) and the reset
+       test's logic_enable. No junction changed state at any of the five
+       corners, and 0 enable violations (run B).
    * - C2
      - The host could not tell when read data was valid, and a request made
        during a write was lost.
@@ -124,3 +128,119 @@ or run that covers it. Run A is `.ci/run` on a clean clone of the tree on
      - Each offset sample finds, by bisection over short transients, the
        input current difference at which the latched decision flips.
      - offset (read_offset). Offset over separation 0.143 to 0.180 (run A).
+
+2. Review of the revision
+-------------------------
+
+The revision of the plan after the first circuit (architecture, section 9)
+was reviewed in the same way, and the first circuit's netlists, waveforms
+and benches were read again. The following table lists each finding with its
+fix and the run that covers it. Figures marked run B come from the whole
+sign-off run of README, section 2. The others name their `signoff sim` runs,
+made on the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The sense amplifier tripped 3.60 uA toward P at tt, 3.46 uA at
+       fs_hot and 1.69 uA at ss_cold with mismatch off, 69 % of the worst
+       separation at fs_hot, because se stepped the sources of the mirror
+       outputs and kicked rlr, with two drains, more than rl, with sixteen.
+     - serious
+     - The mirrors run for the whole of read mode from one hvt switch, the
+       latch is held in reset until se, and rlr carries two off M2 fingers
+       for each storage row and runs beside rl. The drawn core brings both
+       latch outputs through the centre of the mirror row between shield
+       lines (design notes, 6.7).
+     - offset with mismatch off (``signoff sim signoff/jewra.toml offset
+       --corner C --samples 0``) on the extracted core: 0.075 uA at tt,
+       ss_cold, sf_cold and fs_hot and 0.125 uA at ff_hot, 0.010 to 0.021 of
+       the worst separation against the rule of 0.1. read_margin: mean plus
+       and minus three sigma from -0.652 to 0.633 of the worst separation
+       (ss_cold, run B).
+   * - R13
+     - The offset bench divided each trip by that sample's nominal
+       separation, so four samples at fs_hot gave 0.30 of the worst
+       separation where the bench reported less.
+     - serious
+     - The bench finds the corner's worst separation (R_P at plus and minus
+       3 sigma, both states) with mismatch off in the same run, and divides
+       each trip by it.
+     - read_offset and read_margin at the five corners, 30 samples each:
+       read_offset 0.151 to 0.214 (ss_cold) against 0.25 (run B).
+   * - R14
+     - read_bias never turned off: 1.21 to 1.27 mA in standby and 1.6 to
+       1.76 mA in writes.
+     - serious
+     - The input diode and one replica unit stay on, and the other units
+       switch with rd through low-voltage cascode mirrors that restart
+       within read-mode entry.
+     - idle_current 33.9 to 55.4 uA (ff_hot) against 100 uA, and the read
+       bench's first read after read-mode entry, which is the slowest read
+       at every corner: 7.00 (ff_hot) to 7.95 ns (ss_cold) (run B).
+   * - R15
+     - The sequencer switched rd and the reference rows' wl_on on one edge,
+       so the P reference's word line reached 2.9 V for 3 ns at ss_cold and
+       carried 290 uA.
+     - hazard
+     - The reference rows' wl_on rise one cycle after rd and fall one cycle
+       before it.
+     - logic bench, which checks that rd never changes while a wl_on is
+       high: 0 failures (run B).
+   * - R16
+     - Unselected junctions followed the 0.2 ns bit-line edges of a write
+       of 0 at up to 190 uA at ff_hot, 94 % of the switching current, and
+       the read-bias switch put about 200 uA through each AP cell at
+       read-mode entry.
+     - serious
+     - The write driver slews bl and sl through current-limited stages and
+       turns the read-bias switch on through a Miller capacitor.
+     - disturb, the project's row at 100 uA: 55.8 (ss_cold) to 91.2 uA
+       (ff_hot), all of it in writes of 0. Read-mode entry gives 17.6 to
+       29.3 uA (run B).
+   * - V1
+     - A fully gated I_rd mirror needs about 12 ns to restart from 30 uA.
+     - serious
+     - One unit stays on, as R14.
+     - read bench, first read after read-mode entry (see R14).
+   * - V2
+     - en did not reach jewra_ctrl, and a power-good of VDD alone let the
+       reference writes run with VDDH at 0.
+     - serious
+     - en holds the sequencer in reset and covers both supplies, as C1.
+     - power_cycle and logic_enable (see C1).
+   * - V3
+     - A selected word line drawn from wlr droops it, which could slow the
+       reference cells.
+     - moderate
+     - none in the plan
+     - separation at fs_hot measures the currents at the se instant: wlr
+       dips 48 to 49 mV during the access and stands 10.7 mV above its
+       level before the access at se, because it is still rising from
+       read-mode entry (run B). It settles within 0.5 mV about 35 ns after
+       rd (design notes, 1.10).
+   * - V4
+     - Read-mode entry and exit cost far more than a read in a burst.
+     - moderate
+     - The row keeps its burst definition. The energy of entry, exit and a
+       16-word boot read belongs in the datasheet.
+     - read_energy 69.7 pJ at tt (run B). The datasheet is not written yet,
+       so entry, exit and the boot read are not given.
+   * - V5
+     - A 1.2 ns edge at 1.98 V puts 132 uA through each unselected junction.
+     - moderate
+     - The slope rule of 1.25 V/ns covers bl, sl and the read-bias switch.
+     - disturb (see R16). The bit line rises at 0.77 to 1.18 V/ns and falls
+       at 0.53 to 0.79 V/ns. sl rises at 1.30 to 2.30 V/ns, above the rule,
+       but it reaches the unselected X nodes only through M1's off
+       capacitance, and those junctions carry 5.6 uA or less in writes of 1.
+       Read-mode exit is not in the row and stays open at 78 to 109 uA
+       (run B; design notes, 2.9).
+

@@ -22,7 +22,7 @@ prints.
 The diagram shows one of the 16 columns and the blocks that serve all of them.
 
 ```
- ird --> read_bias --wlr (x32 replica, decoupled)--+          vddh (3.0-3.6 V)
+ ird --> read_bias --wlr (x31 replica, decoupled)--+          vddh (3.0-3.6 V)
                                                    v
  jewra_ctrl --wl_on, rsl_on, rd--> wordline_driver x18 --wl[r], rsl[r]--+
    clk 400 MHz, addr[3:0], din,      (rows 0-15 storage, 16 ref P, 17 ref AP)
@@ -58,76 +58,98 @@ drives every logic input except `en`, and takes `en` itself as well.
 
 ## 2. Results
 
-The table below is written by `doc/results_table.py` from the `spec/table.md`
-of the last whole sign-off run, and names that run. Figures come from the
-schematic (transistors with estimated wire loads); nothing is extracted yet.
-That run was `.ci/run` on a clean clone, and two of its rows gave no value:
-function_typ was stopped at its 45-minute time-out, and three of 150 offset
-samples found their trip current outside the search bracket. Both were
-changed after it, and their figures come from the separate runs of section 2.1.
+The tables below are written by `doc/results_table.py` from the
+`spec/table.md` of the last whole sign-off run of each configuration, and
+name that run. That run was `.ci/run` on a clean clone. The read core
+(storage rows 0 and 1, the reference pair and the sense amplifier) is drawn,
+and every bench of the macro simulates its capacitance-only extraction. The
+other blocks are simulated from their schematics with estimated wire loads,
+which signoff reports as "on the schematic".
 
-<!-- results begin -->
+<!-- results begin jewra -->
 
-Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-20 20:59 UTC, verdict FAIL.
+Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 05:34 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| checkerboard and inverse written and read back in all 16 words | at least 512 |  | bits |  |  |  | not measured |
+| checkerboard and inverse written and read back in all 16 words | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | checkerboard and inverse written and read back in four words | at least 128 | 128 | bits | tt | 128 | 128 | met on the schematic |
-| word-line enable to latched data, extracted core in the array | at most 10 | 6.4046 | ns | fs_hot | 5.8688 | 6.4046 | met on the schematic |
-| cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 5.0202 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 5.0202 | 11.643 | met on the schematic |
-| read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 |  |  |  |  |  | not measured |
-| junction read current, storage and reference cells, both states | at most 40 | 30.501 | uA | ff_hot | 30.501 | 30.501 | met on the schematic |
-| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 59.111 | pJ | tt | 59.111 | 59.111 | met on the schematic |
-| junction current, each direction from its starting state, 3.0 V word line | at least 240 | 276 | uA | ss_cold | 276 | 276 | met on the schematic |
-| largest voltage across any nfet_01v8 terminal pair during writes | at most 1.98 | 2.0328 | V | ff_hot | 2.0328 | 2.0328 | missed on the schematic |
+| word-line enable to latched data, extracted core in the array | at most 10 | 7.954 | ns | ss_cold | 7.0041 | 7.954 | met on the schematic |
+| cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 4.9558 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 4.9558 | 11.999 | met on the schematic |
+| read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 | 0.21414 |  | ss_cold, sigma of 30 samples | 0.15104 | 0.21414 | met on the schematic |
+| junction read current, storage and reference cells, both states | at most 40 | 31.082 | uA | ff_hot | 31.082 | 31.082 | met on the schematic |
+| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 69.68 | pJ | tt | 69.68 | 69.68 | met on the schematic |
+| junction current, each direction from its starting state, 3.0 V word line | at least 240 | 266.45 | uA | ss_cold | 266.45 | 266.45 | met on the schematic |
+| largest voltage across any nfet_01v8 terminal pair during writes | at most 1.98 | 2.1979 | V | ff_hot | 2.1979 | 2.1979 | missed on the schematic |
 | model current separation against the transistor read path at the same corner | at most 15 |  | % |  |  |  | not measured |
 | self-checking bench of the logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs not at 0 or 1 after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the logic in the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 400 MHz, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| word-line enable to latched data after extraction, at typical | at most 6 | 6.0844 | ns | tt | 6.0844 | 6.0844 | missed on the schematic (stretch) |
+| word-line enable to latched data after extraction, at typical | at most 6 | 7.2448 | ns | tt | 7.2448 | 7.2448 | missed on the schematic (stretch) |
 | log10 of the model bit-error rate | at most -6 |  |  |  |  |  | not measured (stretch) |
+| mean read-path offset plus and minus three sigma, over that corner's worst separation | at least -1, at most 1 | -0.65168 |  | ss_cold, 3sigma of 30 samples | -0.65168 | 0.63318 | met on the schematic |
+| settled junction read current against I_rd, storage and reference cells, both states | at most 2 | 6.5316 | % | ss_cold | 1.7059 | 6.5316 | missed on the schematic |
+| standby current of the macro from VDD, VDDH and V_b, without the I_rd input | at most 100 | 55.423 | uA | ff_hot | 33.879 | 55.423 | met on the schematic |
+| largest current of a junction not being written, in writes of both data and at read-mode entry | at most 100 | 91.245 | uA | ff_hot | 55.762 | 91.245 | met on the schematic |
+| junctions that change state over power-down and power-up in both supply orders, with a write stuck on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| sequencer outputs active while en is low, or released before two clock edges, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-<!-- results end -->
+<!-- results end jewra -->
 
-### 2.1 Runs after the whole run
+The drawn read core has a configuration of its own, with DRC in KLayout and
+Magic, LVS through Magic and Netgen, and one row on the core alone.
 
-The following runs were made on the tree after the whole run, each with
-`signoff sim signoff/jewra.toml BENCH`.
+<!-- results begin jewra_core -->
 
-| Bench, corner | Change since the whole run | Figure |
-|---|---|---|
-| func_typ, tt | time-outs doubled (`patience = 2`), sequencer output delay 350 ps | function_typ 512 of 512 bits, in 74 min of wall time, most of it beside the whole run |
-| offset, ff_hot, 30 samples | trip search bracket widened to 12.8 uA each side | read_offset 0.153 (30 of 30 samples) |
-| func_corners, ss_cold | sequencer output delay 350 ps | function_corners 128 of 128 bits |
-| read, tt | sequencer output delay 350 ps | read_access 6.05 ns, 9 of 9 reads |
+Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 05:34 UTC, verdict PASS.
 
-The stress row (nfet_01v8_stress) is missed and stands in `signoff/pending`
-with the model, the flow and the layout, which are not built yet.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| drawn read core alone: cell against reference current, both states, R_P at +-3 sigma, the other storage cell holding opposite data | at least 4 | 5.6601 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 5.6601 | 13.932 | met |
+
+<!-- results end jewra_core -->
+
+Two rows stay open in `signoff/pending` after three recorded attempts each:
+nfet_01v8_stress (design notes, section 5.1) and read_tracking (design notes,
+section 1.14). The disturb current at read-mode exit, which the disturb row
+does not cover, reaches 109 uA at ff_hot and is listed there as well. The
+model, the logic's flow as a bench, the datasheet and two planted faults are
+not built yet and stand there too.
+
+### 2.1 Crossings
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, with `make crossings`, on the tree of the run
+above. The corners are in `benches/crossings/jewra_crossings.toml`, and the
+figures are given in the following table.
+
+CROSSINGS_TABLE
 
 ## 3. Use
 
-Two commands set up and run the project on a fresh machine with the tools
-listed in section 4.
+The user's targets are given in the following table. `.ci/run` installs the
+Debian packages it uses and calls `make test`.
 
 | Command | What it does |
 |---|---|
 | `make typ` | Netlists every block and writes and reads a checkerboard and its inverse in all 16 words at typical, on transistors with the logic in the loop |
-| `make test` | Runs the Python tests and `signoff run` on every configuration in `signoff/` |
 | `make corners` | The four-word function bench at every corner and the fixed-seed mismatch run of the read path |
+| `make core` | Draws the read core with Magic, runs `signoff run signoff/jewra_core.toml` (DRC, LVS, extraction and the core's own row), runs the read bench at typical with the extracted core in the array, and redraws `doc/read_core_layout.png` |
+| `make crossings` | The shortest bench of each block at the three crossing corners |
+| `make test` | Runs the Python tests and `signoff run` on both configurations in `signoff/` |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`.
-`make core`, `make model` and `make datasheet` are not built yet and stop
-with an error.
+`make model` and `make datasheet` are not built yet and stop with an error.
 
 ## 4. Tools
 
 The project needs, on the PATH: `signoff`, ngspice 45 with d_cosim and
-Icarus Verilog's libvvp, xschem, Icarus Verilog 13, Python 3 with pytest, and
-the SKY130 PDK under `PDK_ROOT` (sky130A). The OpenROAD flow scripts under
-`FLOW_HOME` serve the sequencer's flow script.
+Icarus Verilog's libvvp, OpenVAF (`openvaf`, for the compiled junction),
+xschem, Magic and Netgen (the read core), Icarus Verilog 13, Python 3 with
+pytest, and the SKY130 PDK under `PDK_ROOT` (sky130A). `make core` draws its
+picture with a Python that has the `klayout` module (`PYTHON_EXE`). The
+OpenROAD flow scripts under `FLOW_HOME` serve the sequencer's flow script.
 
 ## 5. Repository
 
@@ -137,52 +159,42 @@ the SKY130 PDK under `PDK_ROOT` (sky130A). The OpenROAD flow scripts under
 | `spice/` | Column, array and macro levels (generated by `spice/netlist_levels.py`) and the logic's co-simulation wrapper |
 | `rtl/` | `jewra_ctrl` in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice benches, the MTJ bench model, the bench hosts and the logic benches |
+| `layout/` | Magic Tcl script of the read core |
 | `flow/` | The stock OpenROAD flow on the sequencer |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes |
+| `doc/` | Design review, design notes, the results-table and layout-picture generators, and the layout picture |
 | `tests/` | Python tests, test inputs in `tests/cases/` |
 
 ## 6. Run times
 
-The whole run of section 2 (`.ci/run` on a clean clone, 8 cores shared by
-every run) took 45 min 16 s of wall time and 269 CPU-minutes, and it ended
-when func_typ reached its 45-minute time-out. The benches have since been
-made faster without moving their figures (design notes, sections 4.8 to
-4.12): a compiled MTJ model, trtol restored after the XSPICE devices, a tmax
-on every transient, a shorter energy run and, on the function benches only, a
-looser charge tolerance.
+The whole run of section 2 (`.ci/run` on a clean clone, 8 cores) took
+30 minutes of wall time and 157.8 CPU-minutes, as `.ci/run` printed them
+(ci_minutes and ci_cpu_minutes). The budget of 100 CPU-minutes is missed. On
+a machine with 2 cores the same work comes to about 80 minutes, within the
+120-minute limit of CI, because func_typ, the longest single run, takes
+about 27 minutes.
 
-The following table gives the CPU time of single runs before and after
-those changes. Each was measured around `signoff sim signoff/jewra.toml
-BENCH --corner CORNER -j 1` on one thread, while other simulations shared the
-8 cores, which makes each figure 10 to 25 % longer than on an idle machine.
+The following table gives the CPU time of single runs of the same tree,
+each measured around `signoff sim signoff/jewra.toml BENCH --corner CORNER`
+on 2026-12-21 while other simulations shared the 8 cores. func_typ was
+measured before the load fingers of rlr became one instance, which saved
+5 % of func_corners.
 
-| Run | Before | After | Budget |
-|---|---|---|---|
-| func_typ, tt | more than 45 min (stopped) | 21.9 min (512 bits) | 25 min |
-| func_corners, tt | 26.3 min | 6.0 min (128 bits) | 5 min, missed |
-| read, tt | 14.0 min | 4.3 min | 5 min |
-| read, ss_cold | 14.2 min | 4.5 min | 5 min |
-| energy, tt | 13.0 min | 3.3 min | 5 min |
-| separation, tt, each of 4 runs | 100 s | 37 s | 5 min |
-| separation, ss_cold, each of 4 runs | not measured | 46 s | 5 min |
-| offset, tt, each of 30 samples | 3.3 s | 2.6 s | 10 s |
-| offset, ss_cold, each of 30 samples | not measured | 2.6 s | 10 s |
-| write, ss_cold | 22 s | 21 s | 5 min |
-| stress, ff_hot | 24 s | 23 s | 5 min |
-| readcur, tt | 6 s | 6 s | 5 min |
+| Run | CPU time | Budget |
+|---|---|---|
+| func_typ, tt | 27.3 min (512 bits) | 25 min, missed |
+| func_corners, tt | 8.4 min (128 bits) | 5 min, missed |
+| read, tt | 4.5 min | 5 min |
+| energy, tt | 3.9 min | 5 min |
+| separation, tt, four runs | 4.2 min | 5 min each |
+| offset, tt, 30 samples | 2.1 min (4.3 s a sample) | 10 s a sample |
+| disturb, tt | 1.5 min | 5 min |
+| power_cycle, tt | 0.5 min | 5 min |
+| idle, ff_hot | 0.6 min | 5 min |
 
-A whole CI run holds func_typ once, func_corners and read at five corners,
-separation at five corners with four parameter sets each, 30 offset samples
-at five corners, the single-corner benches and the fault's five readcur runs.
-From the table it comes to about 100 CPU-minutes (22 for func_typ, 30 for
-func_corners, 22 for read, 14 for separation, 6.5 for offset, 3.3 for energy
-and about 2 for the rest). That is the 100-minute budget with no margin on a
-shared machine, and 10 to 25 % less on an idle one.
-
-Every whole-macro run holds about 2,500 transistors and 288 junction models.
-An idle clock cycle still costs about 22 time points, because ngspice cuts
-the step after each corner of the clock (design notes, section 4.11), and a
-separation run spends about half its time reading the macro's netlist three
-times. The time-outs are doubled (`patience = 2`), so func_typ has 90
-minutes.
+The macro holds about 2,800 transistors and 288 junctions. A profile
+of 100 ns of func_corners gave 24 s to read and expand the netlist and 30 ms
+for each Newton iteration, two thirds of it in device evaluation, so the
+function benches at five corners and the read bench at five corners take
+two thirds of CI. Design notes, section 4.14, gives what was tried. The
+time-outs are doubled (`patience = 2`), so func_typ has 90 minutes.
