@@ -20,6 +20,7 @@ LEVELS       := spice/wire_loads.spice spice/column.spice spice/array.spice spic
 OSDI         := build/osdi/mtj.osdi
 KIT_CELLS    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PROBES       := build/stress/save.spice build/stress/pairs.spice
+CLOCK        := build/bench/clock.txt
 MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_GDS     := build/layout/read_core.gds
 CORE_LVS     := build/spice/read_core_lvs.spice
@@ -27,7 +28,7 @@ CORE_LVS     := build/spice/read_core_lvs.spice
 .PHONY: all netlist levels rtl osdi probes layout typ corners core crossings model datasheet \
         test pytest signoff clean
 
-all: netlist levels rtl osdi probes layout
+all: netlist levels rtl osdi probes layout $(CLOCK)
 
 # ----------------------------------------------------------------------------
 # Schematics to SPICE
@@ -66,6 +67,13 @@ probes: $(PROBES)
 $(PROBES) &: benches/stress_pairs.py benches/stress.spice $(LEVELS) $(NETLISTS)
 	$(PYTHON) benches/stress_pairs.py benches/stress.spice --netlists build/spice \
 	    --kit-cells $(KIT_CELLS) --drawn read_core --out build/stress
+
+# ----------------------------------------------------------------------------
+# Clock of the whole-macro benches as digital events, 800 cycles (2 us)
+# ----------------------------------------------------------------------------
+$(CLOCK): benches/clock_events.py
+	@mkdir -p build/bench
+	$(PYTHON) benches/clock_events.py $@ --cycles 800
 
 # ----------------------------------------------------------------------------
 # Logic and bench hosts for d_cosim

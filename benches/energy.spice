@@ -19,7 +19,9 @@ save v(vdd) v(vddh) v(vb_source) i(vdd) i(vddh) i(vvb) v(wl_on0)
 
 * The run ends a cycle after the measured read, near 117 ns, and leaves out the
 * rest of the burst, which the read bench covers.
-tran 50p 117.5n 0 500p
+* The step stays below the sequencer's 350 ps output delay, so that d_cosim
+* never has to cut a step back to release an output (macro_harness.spice).
+tran 50p 117.5n 0 300p
 
 * One read is three cycles, from a word-line enable in the middle of the burst.
 * The bench read current comes from vdd, so I_rd is in the vdd term.

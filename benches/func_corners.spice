@@ -25,7 +25,9 @@ stop when v(hs_done) > 0.9
 * iterations. It moved read access by up to 2 % (read bench at ss_cold), so
 * only the function benches, which count bits, use it.
 option chgtol=1e-13
-tran 100p 400n 0 500p
+* The step stays below the sequencer's 350 ps output delay, so that d_cosim
+* never has to cut a step back to release an output (macro_harness.spice).
+tran 100p 400n 0 300p
 
 let last = length(time) - 1
 let finished = v(hs_done)[last] gt 0.5

@@ -27,16 +27,23 @@ ven      en_source 0  pwl 0 0 2n 0 2.1n {vdd}
 ren      en_source en 100
 
 * ----------------------------------------------------------------------------
-* Clock, 400 MHz with 100 ps edges from 50 Ohm
+* Clock, 400 MHz, as digital events to the sequencer and the host
 * ----------------------------------------------------------------------------
-vclk     clk_source 0 pulse 0 {vdd} 1.25n 100p 100p 1.15n 2.5n
-rclk     clk_source clk 50
-cclk     clk 0 5f
+* The macro has no clock pin, so the clock drives only the two Icarus
+* modules. An analog clock set four breakpoints a cycle, after each of which
+* ngspice cut the step to a tenth, and took twice the time points. Both
+* modules take the same event, because d_cosim drops a queued input event
+* when an earlier one in the same time step makes an output. A bench that
+* includes this harness keeps its tmax below the 350 ps output delay: a
+* longer step that passes a clock edge makes d_cosim cut the step back, and
+* a further cut of that step takes the analog time behind Icarus's.
+aclock   [d_clk] clock_events
+.model clock_events d_source input_file="$ROOT/build/bench/clock.txt"
 
 * ----------------------------------------------------------------------------
 * Sequencer bridges and buffers, and the macro
 * ----------------------------------------------------------------------------
-xlogic clk rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
+xlogic rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 + din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready valid wl_on0
 + wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9 wl_on10
 + wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0 rsl_on1
@@ -91,13 +98,13 @@ xload15 dout15 0 0 vdd vdd dout_n15 sky130_fd_sc_hd__inv_1
 * Icarus runs once in an ngspice process, so the sequencer and the host share
 * the d_cosim instance abench (benches/bench_cosim.sv). They meet only through
 * the analog nets of this bench.
-ahost_in [clk ready valid dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5
-+ dout4 dout3 dout2 dout1 dout0] [hd_clk hd_ready hd_valid hd_dq15 hd_dq14 hd_dq13
+ahost_in [ready valid dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5
++ dout4 dout3 dout2 dout1 dout0] [hd_ready hd_valid hd_dq15 hd_dq14 hd_dq13
 + hd_dq12 hd_dq11 hd_dq10 hd_dq9 hd_dq8 hd_dq7 hd_dq6 hd_dq5 hd_dq4 hd_dq3
 + hd_dq2 hd_dq1 hd_dq0] host_adc
 abench [d_clk d_rst_n d_req d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1
 + d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11
-+ d_din12 d_din13 d_din14 d_din15 d_en hd_clk hd_ready hd_valid hd_dq15 hd_dq14
++ d_din12 d_din13 d_din14 d_din15 d_en d_clk hd_ready hd_valid hd_dq15 hd_dq14
 + hd_dq13 hd_dq12 hd_dq11 hd_dq10 hd_dq9 hd_dq8 hd_dq7 hd_dq6 hd_dq5 hd_dq4
 + hd_dq3 hd_dq2 hd_dq1 hd_dq0] [q_ready q_valid q_wl_on0 q_wl_on1 q_wl_on2
 + q_wl_on3 q_wl_on4 q_wl_on5 q_wl_on6 q_wl_on7 q_wl_on8 q_wl_on9 q_wl_on10

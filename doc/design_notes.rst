@@ -410,8 +410,8 @@ with its cause and the fix that is now in the design.
    points, because it cuts the step to a tenth after each of the clock's four
    corners and then only doubles it. A breakpoint-free clock (a sine shaped
    by tanh) halved the points, but steps of 500 ps then crossed whole clock
-   edges and moved the sequencer by a cycle, so the clock stays a pulse
-   source.
+   edges and moved the sequencer by a cycle, so the clock stayed a pulse
+   source until the clock became digital events (section 4.15).
 
 4.12 Charge tolerance on the read path
    A tenfold chgtol (1e-13) took 15 % fewer Newton iterations on the whole
@@ -448,6 +448,31 @@ with its cause and the fix that is now in the design.
    func_corners. Setting the junction states of the separation bench's
    second state with alter instead of a reset saved nothing, so the reset
    stays.
+
+4.15 Clock as digital events
+   The macro has no clock pin, so the clock of the whole-macro benches
+   drives only the sequencer and the host in Icarus. It is now a d_source of
+   digital events (benches/clock_events.py) with the same edges at the logic
+   (1.32 ns plus k times 2.5 ns), and no analog clock sets breakpoints. A
+   profile of the first 120 ns of func_corners at tt went from 1406 to 510
+   time points and from 177 to 79 s of analysis. Two traps of d_cosim came
+   with it. First, the host's and the sequencer's clocks as two events 10 ps
+   apart, as the input bridges had made them, lost sequencer edges, because
+   d_cosim drops the queued input events of a time step after an earlier
+   one makes an output; both take one event now. Second, with a tmax of
+   500 ps a step could pass a clock edge by more than the sequencer's 350 ps
+   output delay, so d_cosim cut the step back to release the output, and
+   when ngspice cut that step further the analog time fell behind Icarus's:
+   the Icarus shim printed five time reversals in func_corners at tt, and a
+   clock generated inside Icarus slipped a cycle (end at 320.47 against
+   318.01 ns). Every bench that includes the harness now keeps its tmax at
+   300 ps. func_corners at tt then gave 128 bits, ended at 318.01 ns as
+   before and took 3.8 CPU-minutes against 9.7; read at tt gave 7.252 ns
+   against 7.245 ns in 2.3 minutes against 4.5, read at ss_cold 7.960 ns
+   against 7.954 ns, and energy at tt 69.67 pJ against 69.68 pJ in 2.3
+   minutes against 3.9 (func_corners and read at tt by ngspice in copies
+   of their `signoff sim` run folders with the new tmax, read at ss_cold and
+   energy at tt by `signoff sim`, 2026-12-21).
 
 5. Open failures
 ----------------

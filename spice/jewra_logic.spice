@@ -3,7 +3,7 @@
 * Sequencer co-simulation with kit output buffers
 * ============================================================================
 
-.subckt jewra_logic_io clk rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2
+.subckt jewra_logic_io rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2
 + din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready
 + valid wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9
 + wl_on10 wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0
@@ -25,15 +25,17 @@
 * ----------------------------------------------------------------------------
 * Input bridges
 * ----------------------------------------------------------------------------
-ainputs [ clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4
+ainputs [ rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4
 + din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 en ]
-+ [ d_clk d_rst_n d_req d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1
++ [ d_rst_n d_req d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1
 + d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11
 + d_din12 d_din13 d_din14 d_din15 d_en ]
 + logic_in
 
-* Both thresholds are equal, because an unknown level between them would
-* reach Icarus as two rising clock edges.
+* The clock d_clk comes in as digital events (benches/clock_events.py), so
+* no analog clock edge sets a breakpoint in every cycle. Both thresholds are
+* equal, because an unknown level between them would reach Icarus as two
+* edges.
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=20p fall_delay=20p
 
@@ -134,7 +136,7 @@ xbuf_wdata15  a_wdata15  vss vss vdd vdd wdata15  sky130_fd_sc_hd__buf_1
 * The bridges and buffers above are a subcircuit of their own, so that a
 * bench can run the sequencer and its host in one Icarus process. Icarus
 * runs once a process, so a second d_cosim instance would stay idle.
-.subckt jewra_logic clk rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2
+.subckt jewra_logic d_clk rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2
 + din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready
 + valid wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9
 + wl_on10 wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0
@@ -142,7 +144,7 @@ xbuf_wdata15  a_wdata15  vss vss vdd vdd wdata15  sky130_fd_sc_hd__buf_1
 + rsl_on10 rsl_on11 rsl_on12 rsl_on13 rsl_on14 rsl_on15 rsl_on16 rsl_on17 rd
 + wr se wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
 + wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 vdd vss
-xio clk rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
+xio rst_n en req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 + din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready valid wl_on0
 + wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6 wl_on7 wl_on8 wl_on9 wl_on10
 + wl_on11 wl_on12 wl_on13 wl_on14 wl_on15 wl_on16 wl_on17 rsl_on0 rsl_on1

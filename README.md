@@ -121,11 +121,25 @@ not built yet and stand there too.
 ### 2.1 Crossings
 
 Each block's shortest bench was run once at the crossings that the
-specification's ranges allow, with `make crossings`, on the tree of the run
-above. The corners are in `benches/crossings/jewra_crossings.toml`, and the
+specification's ranges allow, with `make crossings`, on the tree of commit
+04d1443. Its benches at the crossings are those of the run above: the clock
+of design notes, section 4.15, changed only the whole-macro benches. The corners are in `benches/crossings/jewra_crossings.toml`, and the
 figures are given in the following table.
 
-CROSSINGS_TABLE
+| Crossing | Transistors | Resistors and capacitors | Supplies, temperature | write_current (uA, at least 240) | disturb (uA, at most 100) | read_current (uA, at most 40) | read_tracking (%, at most 2) | power_cycle (at most 0) | idle_current (uA, at most 100) | Systematic trip (uA, offset over separation) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | fast | typical | VDD 1.62 V, VDDH 3.0 V, 105 C | 266.5 | 65.1 | 30.28 | 0.95 | 0 | 44.8 | 0.075 (0.013) |
+| ss_cold_low_rc | slow | low | VDD 1.62 V, VDDH 3.0 V, -40 C | 268.0 | 56.2 | 28.40 | 6.80, missed | 0 | 33.8 | 0.075 (0.012) |
+| ff_hot_high_rc | fast | high | VDD 1.98 V, VDDH 3.6 V, 105 C | 333.1 | 89.8 | 31.11 | 3.71, missed | 0 | 55.5 | 0.125 (0.020) |
+
+Every block works at the three crossings: each write switched its junction,
+no junction flipped over a power cycle, and no row other than read_tracking
+is missed. read_tracking misses at the two crossings as it does at the
+corners (section 2, and the pending row). The disturb current at read-mode
+exit, which the disturb row does not cover, reached 95.7 uA at ff_hot_low,
+80.9 uA at ss_cold_low_rc and 106.9 uA at ff_hot_high_rc, and stays listed in
+`signoff/pending`. The runs were `make crossings` on 2026-12-21 (06:16 to
+06:39 UTC), one `signoff sim` a bench and crossing.
 
 ## 3. Use
 
