@@ -474,6 +474,21 @@ with its cause and the fix that is now in the design.
    of their `signoff sim` run folders with the new tmax, read at ss_cold and
    energy at tt by `signoff sim`, 2026-12-21).
 
+4.16 Operating points that always end in gmin stepping
+   The separation and disturb benches failed the direct Newton iterations of
+   every operating point and then converged by gmin stepping. They start
+   there (option noopiter): the separation bench at fs_hot gave 4.95578 uA
+   as before in 3.4 CPU-minutes for its four runs against 4.5 at tt, and the
+   disturb bench at tt gave the same currents (76.49 uA in writes, 96.15 uA
+   at read-mode exit) in 80 s against 95 s. The whole-macro benches with the
+   logic converge at once and keep the default. Two other cuts were tried
+   and dropped: alter on the junction states instead of a reset in the
+   separation bench's second state took 64 s against 57 s, because its
+   operating point then went through gmin stepping again; and a tmax of
+   40 ps instead of 20 ps in the disturb bench took half the time but read
+   88.2 uA instead of 96.1 uA at read-mode exit, whose peak is narrower than
+   the step.
+
 5. Open failures
 ----------------
 
