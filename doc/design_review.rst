@@ -16,7 +16,13 @@ every finding with the case that fails, its severity, the fix, and the bench
 or run that covers it. Run A is `.ci/run` on a clean clone of the tree on
 2026-12-20, which ran `signoff run signoff/jewra.toml` on the schematic. Run B
 is `.ci/run` on a clean clone on 2026-12-21, with the read core drawn and
-extracted in every bench of the macro (README, section 2).
+extracted in every bench of the macro. Run C is `.ci/run` on a clean clone of
+commit 9e9f96e on 2026-12-21, held to two cores, after the clock of the
+whole-macro benches became digital events (design notes, section 4.15); its
+table is the README's, section 2. Against run B it moved only read access
+(7.9605 against 7.954 ns at ss_cold, 6.976 against 7.0041 ns at the fastest
+corner, 7.2518 against 7.2448 ns at tt) and the read energy (69.669 against
+69.68 pJ); every other figure of the table is the same.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +106,7 @@ extracted in every bench of the macro (README, section 2).
      - moderate
      - One DC operating point and a short latch transient search per offset
        sample, func_typ limited to 45 minutes, 150 core-minutes in all.
-     - CI run time, recorded in the README. Run A took 45 min of wall time and 269 CPU-minutes on 8 cores and ended at func_typ's 45-minute time-out, so the 150 core-minute budget is missed. The times are in the README.
+     - CI run time, recorded in the README. Run A took 45 min of wall time and 269 CPU-minutes on 8 cores and ended at func_typ's 45-minute time-out, so the 150 core-minute budget is missed. Run B took 30 minutes and 157.8 CPU-minutes on 8 cores. Run C, held to two cores, took 53 minutes and 104.3 CPU-minutes, within CI's 120 minutes and 4.3 over the budget of 100 CPU-minutes, which stays missed; func_typ took 16.2 CPU-minutes against 25. The times and what was tried are in the README, section 6, and the design notes, sections 4.8 to 4.16.
    * - C1
      - Power-up with VDDH up and VDD rising can leave a word line and the
        write drivers on before reset acts, so a stored word is lost.

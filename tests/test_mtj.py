@@ -78,10 +78,16 @@ def test_compiled_junction_is_built():
     assert OSDI.is_file(), f"{OSDI} is missing; make all builds it"
 
 
-def test_deck_without_the_compiled_junction_fails(tmp_path):
-    deck = tmp_path / "no_osdi.spice"
-    text = DECK.read_text().replace("build/osdi/mtj.osdi", "build/osdi/absent.osdi")
+def edited_deck(folder, old, new):
+    """A copy of the junction deck with one edit, runnable from folder."""
+    deck = folder / "edited.spice"
+    text = DECK.read_text().replace(old, new)
     deck.write_text(text.replace("../../benches/mtj.spice", str(ROOT / "benches" / "mtj.spice")))
+    return deck
+
+
+def test_deck_without_the_compiled_junction_fails(tmp_path):
+    deck = edited_deck(tmp_path, "build/osdi/mtj.osdi", "build/osdi/absent.osdi")
     with pytest.raises((RuntimeError, ValueError)):
         run_deck(deck, NAMES)
 
@@ -97,8 +103,6 @@ def test_garbled_figure_fails():
 
 
 def test_broken_deck_fails(tmp_path):
-    broken = tmp_path / "broken.spice"
-    text = DECK.read_text().replace("210u", "21u")
-    broken.write_text(text.replace("../../benches/mtj.spice", str(ROOT / "benches" / "mtj.spice")))
+    deck = edited_deck(tmp_path, "210u", "21u")
     with pytest.raises((RuntimeError, ValueError)):
-        run_deck(broken, NAMES)
+        run_deck(deck, NAMES)

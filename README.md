@@ -60,7 +60,8 @@ drives every logic input except `en`, and takes `en` itself as well.
 
 The tables below are written by `doc/results_table.py` from the
 `spec/table.md` of the last whole sign-off run of each configuration, and
-name that run. That run was `.ci/run` on a clean clone. The read core
+name that run. That run was `.ci/run` on a clean clone of commit 9e9f96e,
+held to two cores (section 6). The read core
 (storage rows 0 and 1, the reference pair and the sense amplifier) is drawn,
 and every bench of the macro simulates its capacitance-only extraction. The
 other blocks are simulated from their schematics with estimated wire loads,
@@ -68,17 +69,17 @@ which signoff reports as "on the schematic".
 
 <!-- results begin jewra -->
 
-Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 05:34 UTC, verdict OPEN.
+Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 09:01 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read back in all 16 words | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | checkerboard and inverse written and read back in four words | at least 128 | 128 | bits | tt | 128 | 128 | met on the schematic |
-| word-line enable to latched data, extracted core in the array | at most 10 | 7.954 | ns | ss_cold | 7.0041 | 7.954 | met on the schematic |
+| word-line enable to latched data, extracted core in the array | at most 10 | 7.9605 | ns | ss_cold | 6.976 | 7.9605 | met on the schematic |
 | cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 4.9558 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 4.9558 | 11.999 | met on the schematic |
 | read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 | 0.21414 |  | ss_cold, sigma of 30 samples | 0.15104 | 0.21414 | met on the schematic |
 | junction read current, storage and reference cells, both states | at most 40 | 31.082 | uA | ff_hot | 31.082 | 31.082 | met on the schematic |
-| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 69.68 | pJ | tt | 69.68 | 69.68 | met on the schematic |
+| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 69.669 | pJ | tt | 69.669 | 69.669 | met on the schematic |
 | junction current, each direction from its starting state, 3.0 V word line | at least 240 | 266.45 | uA | ss_cold | 266.45 | 266.45 | met on the schematic |
 | largest voltage across any nfet_01v8 terminal pair during writes | at most 1.98 | 2.1979 | V | ff_hot | 2.1979 | 2.1979 | missed on the schematic |
 | model current separation against the transistor read path at the same corner | at most 15 |  | % |  |  |  | not measured |
@@ -87,7 +88,7 @@ Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-1
 | routing and DRC violations of the logic in the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 400 MHz, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| word-line enable to latched data after extraction, at typical | at most 6 | 7.2448 | ns | tt | 7.2448 | 7.2448 | missed on the schematic (stretch) |
+| word-line enable to latched data after extraction, at typical | at most 6 | 7.2518 | ns | tt | 7.2518 | 7.2518 | missed on the schematic (stretch) |
 | log10 of the model bit-error rate | at most -6 |  |  |  |  |  | not measured (stretch) |
 | mean read-path offset plus and minus three sigma, over that corner's worst separation | at least -1, at most 1 | -0.65168 |  | ss_cold, 3sigma of 30 samples | -0.65168 | 0.63318 | met on the schematic |
 | settled junction read current against I_rd, storage and reference cells, both states | at most 2 | 6.5316 | % | ss_cold | 1.7059 | 6.5316 | missed on the schematic |
@@ -103,7 +104,7 @@ Magic, LVS through Magic and Netgen, and one row on the core alone.
 
 <!-- results begin jewra_core -->
 
-Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 05:34 UTC, verdict PASS.
+Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 09:01 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +117,8 @@ nfet_01v8_stress (design notes, section 5.1) and read_tracking (design notes,
 section 1.14). The disturb current at read-mode exit, which the disturb row
 does not cover, reaches 109 uA at ff_hot and is listed there as well. The
 model, the logic's flow as a bench, the datasheet and two planted faults are
-not built yet and stand there too.
+not built yet and stand there too, with the CI budget of 100 CPU-minutes,
+which the run misses by 4.3 (section 6).
 
 ### 2.1 Crossings
 
@@ -181,34 +183,44 @@ OpenROAD flow scripts under `FLOW_HOME` serve the sequencer's flow script.
 
 ## 6. Run times
 
-The whole run of section 2 (`.ci/run` on a clean clone, 8 cores) took
-30 minutes of wall time and 157.8 CPU-minutes, as `.ci/run` printed them
-(ci_minutes and ci_cpu_minutes). The budget of 100 CPU-minutes is missed. On
-a machine with 2 cores the same work comes to about 80 minutes, within the
-120-minute limit of CI, because func_typ, the longest single run, takes
-about 27 minutes.
+The whole run of section 2 was `.ci/run` on a clean clone of commit 9e9f96e,
+held to two cores with `taskset -c 0,1` as on the smallest CI machine. It
+took 53 minutes of wall time and 104.3 CPU-minutes, as `.ci/run` printed them
+(ci_minutes and ci_cpu_minutes), so it stays within the 120-minute limit of
+CI and misses the budget of 100 CPU-minutes by 4.3. func_corners at sf_cold
+also takes a little more than the 5 minutes set for every run but func_typ. On all eight cores the
+same commit took 18 minutes and 117.6 CPU-minutes while one other simulation
+shared the machine, and the commit before it (without section 4.16 of the
+design notes) 16 minutes and 109.3 CPU-minutes alone: the CPU time of the
+same work moves by several percent with the load of the machine.
 
-The following table gives the CPU time of single runs of the same tree,
-each measured around `signoff sim signoff/jewra.toml BENCH --corner CORNER`
-on 2026-12-21 while other simulations shared the 8 cores. func_typ was
-measured before the load fingers of rlr became one instance, which saved
-5 % of func_corners.
+The following table gives the CPU time of single runs. The entries marked
+CI were read from the ngspice processes of the two-core run every 4 s (the
+last reading of each process, so up to 4 s short); the others were measured
+around one ngspice run on an idle core on 2026-12-21, in a copy of the run
+folder that `signoff sim` or that run wrote.
 
 | Run | CPU time | Budget |
 |---|---|---|
-| func_typ, tt | 27.3 min (512 bits) | 25 min, missed |
-| func_corners, tt | 8.4 min (128 bits) | 5 min, missed |
-| read, tt | 4.5 min | 5 min |
-| energy, tt | 3.9 min | 5 min |
-| separation, tt, four runs | 4.2 min | 5 min each |
-| offset, tt, 30 samples | 2.1 min (4.3 s a sample) | 10 s a sample |
-| disturb, tt | 1.5 min | 5 min |
-| power_cycle, tt | 0.5 min | 5 min |
-| idle, ff_hot | 0.6 min | 5 min |
+| func_typ, tt | 16.2 min (512 bits), `signoff sim` | 25 min |
+| func_corners, tt | 3.8 min (128 bits) | 5 min |
+| func_corners, ff_hot | 4.7 min (128 bits) | 5 min |
+| func_corners, sf_cold | 5.2 min (128 bits) | 5 min, missed |
+| read, each corner | 2.5 to 2.75 min, CI | 5 min |
+| energy, tt | 2.1 min, CI | 5 min |
+| separation, four runs at each corner | 3.25 to 3.9 min, CI | 5 min each |
+| offset, tt, 30 samples | 5.1 s for one sample, so about 2.5 min | 10 s a sample |
+| disturb, each corner | 1.4 to 1.5 min, CI | 5 min |
+| idle, each corner | 0.4 to 0.5 min, CI | 5 min |
+| power_cycle, each corner | 0.3 to 0.4 min, CI | 5 min |
+| write and stress, one corner each | 0.2 to 0.3 min, CI | 5 min |
 
-The macro holds about 2,800 transistors and 288 junctions. A profile
-of 100 ns of func_corners gave 24 s to read and expand the netlist and 30 ms
-for each Newton iteration, two thirds of it in device evaluation, so the
-function benches at five corners and the read bench at five corners take
-two thirds of CI. Design notes, section 4.14, gives what was tried. The
-time-outs are doubled (`patience = 2`), so func_typ has 90 minutes.
+The macro holds about 2,800 transistors and 288 junctions, and each Newton
+iteration of the whole macro takes about 30 ms, two thirds of it in device
+evaluation. The function benches, the read bench and the separation bench
+at five corners take about three quarters of CI. Design notes, sections
+4.8 to 4.16, give what was tried: the compiled junction, xtrtol and a tmax on
+every transient, a shorter read burst, the clock as digital events and
+operating points that start in gmin stepping took the whole run from
+269 CPU-minutes (run A of the design review, eight cores) to 104.3. The time-outs are doubled
+(`patience = 2`), so func_typ has 90 minutes.
