@@ -5,6 +5,7 @@ JEWRA energy: one 16-bit read in a burst, every supply and V_b
 * ============================================================================
 
 .param junction_rp  = 2.5k
+.param junction_rp_ref = 2.5k
 .param junction_rap = 5k
 .param row0_state   = 0
 .param row1_state   = 1

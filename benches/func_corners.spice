@@ -7,6 +7,7 @@ JEWRA func_corners: checkerboard and inverse in four words from reset
 * Both references start in their wrong states, so the start-up writes
 * must set them before any read can pass.
 .param junction_rp  = 2.5k
+.param junction_rp_ref = 2.5k
 .param junction_rap = 5k
 .param row0_state   = 0
 .param row1_state   = 1

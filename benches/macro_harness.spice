@@ -69,7 +69,7 @@ xjewra vdd vddh 0 vb ird en wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6
 + wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 dout0
 + dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12
 + dout13 dout14 dout15 jewra rp={junction_rp} rap={junction_rap}
-+ rp_ref={junction_rp} s0={row0_state} s1={row1_state} sp={ref_p_state}
++ rp_ref={junction_rp_ref} s0={row0_state} s1={row1_state} sp={ref_p_state}
 + sap={ref_ap_state}
 
 * ----------------------------------------------------------------------------

@@ -6,7 +6,17 @@ JEWRA read: first read after read-mode entry and back-to-back reads
 
 * Row 0 holds all P and row 1 all AP, so every burst read moves all 16
 * outputs. The first read of row 1 is the first after read-mode entry.
-.param junction_rp  = 2.5k
+*
+* Junctions at the corner's worst case for the slowest read. The first read
+* after entry, of AP cells, is the slowest, and its separation is least with
+* the P reference at R_P + 3 sigma (3 % sigma), which lowers the mid-current:
+* 8.023 ns against 7.961 ns at nominal R_P (ss_cold). Storage R_P at
+* + 3 sigma also gives the P reads of the burst their least cell current.
+* With the P reference at - 3 sigma instead, the P reads' worst case, the
+* slowest P read took 6.86 ns at ss_cold against 7.90 ns for the first read
+* (design notes, section 1.17).
+.param junction_rp  = 2.725k
+.param junction_rp_ref = 2.725k
 .param junction_rap = 5k
 .param row0_state   = 0
 .param row1_state   = 1

@@ -188,6 +188,20 @@ with its cause and the fix that is now in the design.
    1.4 uA each with their gates at VDD, so the row has 10 uA of margin at
    ff_hot.
 
+1.17 Read access measured at nominal junctions
+   The read bench held every junction at its nominal R_P, so read_access
+   was a nominal figure, not the corner's worst case. At ss_cold the first
+   read after read-mode entry, of AP cells and the slowest read, took
+   7.961 ns at nominal R_P and 8.023 ns with the P reference at R_P + 3 sigma
+   (3 % sigma), which lowers the reference mid-current and so the AP
+   separation. With the storage cells at + 3 sigma and the P reference at
+   - 3 sigma, the P reads' worst case, the slowest P read took 6.86 ns and
+   the first read 7.90 ns. The read bench now holds the storage cells and
+   the P reference at R_P + 3 sigma, which is the worst case of the slowest
+   read and leaves the P reads more than 1 ns faster even at their own worst
+   case. Each figure comes from ngspice on a copy of the ss_cold run folder
+   of run C (design review), with only the junction values changed.
+
 2. Write path
 -------------
 
@@ -453,10 +467,10 @@ with its cause and the fix that is now in the design.
    The macro has no clock pin, so the clock of the whole-macro benches
    drives only the sequencer and the host in Icarus. It is now a d_source of
    digital events (benches/clock_events.py) with the same edges at the logic
-   (1.32 ns plus k times 2.5 ns), and no analog clock sets breakpoints. A
-   profile of the first 120 ns of func_corners at tt went from 1406 to 510
-   time points and from 177 to 79 s of analysis. Two traps of d_cosim came
-   with it. First, the host's and the sequencer's clocks as two events 10 ps
+   (1.32 ns plus k times 2.5 ns), and no analog clock sets breakpoints. The
+   analog clock cost most of the 24 time points of an idle cycle (1406 time
+   points in the first 120 ns of func_corners at tt). Two traps of d_cosim
+   came with it. First, the host's and the sequencer's clocks as two events 10 ps
    apart, as the input bridges had made them, lost sequencer edges, because
    d_cosim drops the queued input events of a time step after an earlier
    one makes an output; both take one event now. Second, with a tmax of
@@ -477,10 +491,12 @@ with its cause and the fix that is now in the design.
 4.16 Operating points that always end in gmin stepping
    The separation and disturb benches failed the direct Newton iterations of
    every operating point and then converged by gmin stepping. They start
-   there (option noopiter): the separation bench at fs_hot gave 4.95578 uA
-   as before in 3.4 CPU-minutes for its four runs against 4.5 at tt, and the
+   there (option noopiter). One separation run at tt gave the same
+   separation (6.35564 uA) and the same wlr dip and droop in 47 s against
+   57 s, and the four runs at fs_hot gave 4.95578 uA as in run B. The
    disturb bench at tt gave the same currents (76.49 uA in writes, 96.15 uA
-   at read-mode exit) in 80 s against 95 s. The whole-macro benches with the
+   at read-mode exit) in 80 s against 95 s. Each time comes from ngspice on
+   a copy of the bench's run folder. The whole-macro benches with the
    logic converge at once and keep the default. Two other cuts were tried
    and dropped: alter on the junction states instead of a reset in the
    separation bench's second state took 64 s against 57 s, because its
