@@ -60,8 +60,9 @@ drives every logic input except `en`, and takes `en` itself as well.
 
 The tables below are written by `doc/results_table.py` from the
 `spec/table.md` of the last whole sign-off run of each configuration, and
-name that run. That run was `.ci/run` on a clean clone of commit 9e9f96e,
-held to two cores (section 6). The read core
+name that run. That run was `.ci/run` on a clean clone of commit 6d0270e,
+held to two cores (section 6). Later commits changed only documentation and
+the pending list. The read core
 (storage rows 0 and 1, the reference pair and the sense amplifier) is drawn,
 and every bench of the macro simulates its capacitance-only extraction. The
 other blocks are simulated from their schematics with estimated wire loads,
@@ -69,13 +70,13 @@ which signoff reports as "on the schematic".
 
 <!-- results begin jewra -->
 
-Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 09:01 UTC, verdict OPEN.
+Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 10:36 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read back in all 16 words | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | checkerboard and inverse written and read back in four words | at least 128 | 128 | bits | tt | 128 | 128 | met on the schematic |
-| word-line enable to latched data, extracted core in the array | at most 10 | 7.9605 | ns | ss_cold | 6.976 | 7.9605 | met on the schematic |
+| word-line enable to latched data, extracted core in the array | at most 10 | 8.0228 | ns | ss_cold | 7.0591 | 8.0228 | met on the schematic |
 | cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 4.9558 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 4.9558 | 11.999 | met on the schematic |
 | read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 | 0.21414 |  | ss_cold, sigma of 30 samples | 0.15104 | 0.21414 | met on the schematic |
 | junction read current, storage and reference cells, both states | at most 40 | 31.082 | uA | ff_hot | 31.082 | 31.082 | met on the schematic |
@@ -88,7 +89,7 @@ Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-1
 | routing and DRC violations of the logic in the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 400 MHz, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| word-line enable to latched data after extraction, at typical | at most 6 | 7.2518 | ns | tt | 7.2518 | 7.2518 | missed on the schematic (stretch) |
+| word-line enable to latched data after extraction, at typical | at most 6 | 7.2843 | ns | tt | 7.2843 | 7.2843 | missed on the schematic (stretch) |
 | log10 of the model bit-error rate | at most -6 |  |  |  |  |  | not measured (stretch) |
 | mean read-path offset plus and minus three sigma, over that corner's worst separation | at least -1, at most 1 | -0.65168 |  | ss_cold, 3sigma of 30 samples | -0.65168 | 0.63318 | met on the schematic |
 | settled junction read current against I_rd, storage and reference cells, both states | at most 2 | 6.5316 | % | ss_cold | 1.7059 | 6.5316 | missed on the schematic |
@@ -104,7 +105,7 @@ Magic, LVS through Magic and Netgen, and one row on the core alone.
 
 <!-- results begin jewra_core -->
 
-Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 09:01 UTC, verdict PASS.
+Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 10:37 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +119,8 @@ section 1.14). The disturb current at read-mode exit, which the disturb row
 does not cover, reaches 109 uA at ff_hot and is listed there as well. The
 model, the logic's flow as a bench, the datasheet and two planted faults are
 not built yet and stand there too, with the CI budget of 100 CPU-minutes,
-which the run misses by 4.3 (section 6).
+which the run misses (section 6), and the sl edge rate of a write, which
+is faster than the edge rule (design review, V5).
 
 ### 2.1 Crossings
 
@@ -183,22 +185,25 @@ OpenROAD flow scripts under `FLOW_HOME` serve the sequencer's flow script.
 
 ## 6. Run times
 
-The whole run of section 2 was `.ci/run` on a clean clone of commit 9e9f96e,
+The whole run of section 2 was `.ci/run` on a clean clone of commit 6d0270e,
 held to two cores with `taskset -c 0,1` as on the smallest CI machine. It
-took 53 minutes of wall time and 104.3 CPU-minutes, as `.ci/run` printed them
-(ci_minutes and ci_cpu_minutes), so it stays within the 120-minute limit of
-CI and misses the budget of 100 CPU-minutes by 4.3. func_corners at sf_cold
-also takes a little more than the 5 minutes set for every run but func_typ. On all eight cores the
-same commit took 18 minutes and 117.6 CPU-minutes while one other simulation
-shared the machine, and the commit before it (without section 4.16 of the
-design notes) 16 minutes and 109.3 CPU-minutes alone: the CPU time of the
-same work moves by several percent with the load of the machine.
+took 58 minutes of wall time and 112.9 CPU-minutes, as `.ci/run` printed
+them (ci_minutes and ci_cpu_minutes), so it stays within the 120-minute
+limit of CI and misses the budget of 100 CPU-minutes by 12.9. func_corners at
+sf_cold also takes a little more than the 5 minutes set for every run but
+func_typ. The same work moves by several percent with the load of the
+machine: commit 9e9f96e, whose read bench still held nominal junctions, took
+53 minutes and 104.3 CPU-minutes on two cores, and on all eight cores 18
+minutes and 117.6 CPU-minutes while one other simulation shared the
+machine; commit 316eb1c took 16 minutes and 108.2 CPU-minutes on eight
+cores alone.
 
 The following table gives the CPU time of single runs. The entries marked
-CI were read from the ngspice processes of the two-core run every 4 s (the
-last reading of each process, so up to 4 s short); the others were measured
-around one ngspice run on an idle core on 2026-12-21, in a copy of the run
-folder that `signoff sim` or that run wrote.
+CI were read every 4 s from the ngspice processes of the two-core run of
+commit 9e9f96e (the last reading of each process, so up to 4 s short); the
+others were measured around one ngspice run on 2026-12-21, in a copy of the
+run folder that `signoff sim` or that run wrote, on a core of its own while
+other runs shared the machine.
 
 | Run | CPU time | Budget |
 |---|---|---|
@@ -222,5 +227,5 @@ at five corners take about three quarters of CI. Design notes, sections
 4.8 to 4.16, give what was tried: the compiled junction, xtrtol and a tmax on
 every transient, a shorter read burst, the clock as digital events and
 operating points that start in gmin stepping took the whole run from
-269 CPU-minutes (run A of the design review, eight cores) to 104.3. The time-outs are doubled
+269 CPU-minutes (run A of the design review, eight cores) to 104.3 to 112.9. The time-outs are doubled
 (`patience = 2`), so func_typ has 90 minutes.
