@@ -408,6 +408,10 @@ if found = 1
   echo "bl_fall_vns = $&bl_fall_vns"
   echo "sl_rise_vns = $&sl_rise_vns"
   echo "sl_fall_vns = $&sl_fall_vns"
+  let edge_vns = 0.5 * (bl_rise_vns + bl_fall_vns + abs(bl_rise_vns - bl_fall_vns))
+  let edge_vns = 0.5 * (edge_vns + sl_rise_vns + abs(edge_vns - sl_rise_vns))
+  let edge_vns = 0.5 * (edge_vns + sl_fall_vns + abs(edge_vns - sl_fall_vns))
+  echo "edge_vns = $&edge_vns"
 end
 if switched = 1 and flipped = 0 and found = 1
   let max_ua = 0.5 * (write0_ua + write1_ua + abs(write0_ua - write1_ua))

@@ -296,6 +296,25 @@ with its cause and the fix that is now in the design.
    every row driver's rsl_dn reaches 1.981 V, and sl dips to -0.20 V when
    its pull-down and mirror gates switch at the start of a write of 1.
 
+2.11 Source-line edge against the edge rule
+   sl rose at 1.32 V/ns (ss_cold) to 2.30 V/ns (ff_hot), 20 to 80 %, against
+   the rule of 1.25 V/ns at 1.98 V. The pull-up mirror's tail, a gate at
+   V_b, carries 280 to 450 uA over the corners, and sl has little load of
+   its own, so the rate follows the tail. A larger Miller capacitor CSU
+   trades the ff_hot edge against the write of 1 at ss_cold, whose current
+   is taken 2.5 to 5 ns after wr: at 12 um square sl rose at 0.84 V/ns at
+   ff_hot but the write of 1 reached only 136 uA at ss_cold in that window,
+   and at 10 um 1.13 V/ns and 239 uA. CSU is now 9.7 um square: 1.22 V/ns at
+   ff_hot (disturb bench, edge_vns) and 255 uA at ss_cold (write bench,
+   iw_ua). The larger Miller term also held MSU partly on while sl fell,
+   so sl fell at 0.10 V/ns at ss_cold and was still high when the next
+   write could start. MSS is now W 0.84, and sl falls at 0.30 to 0.50 V/ns.
+   The row edge_rate holds the fastest bl or sl edge at ff_hot
+   (``signoff sim signoff/jewra.toml disturb --corner X`` and ``write``,
+   every corner). A tail copied from I_rd would make the rate nearly
+   independent of the corner. It needs a bias line to every write driver
+   and is not done.
+
 3. Logic
 --------
 

@@ -248,11 +248,12 @@ made on the same tree.
      - A 1.2 ns edge at 1.98 V puts 132 uA through each unselected junction.
      - moderate
      - The slope rule of 1.25 V/ns covers bl, sl and the read-bias switch.
-     - disturb (see R16). The bit line rises at 0.77 to 1.18 V/ns and falls
-       at 0.53 to 0.79 V/ns. sl rises at 1.30 to 2.30 V/ns, above the rule,
-       but it reaches the unselected X nodes only through M1's off
-       capacitance, and those junctions carry 5.6 uA or less in writes of 1.
-       The sl edge stays listed in signoff/pending (sl_edge_rate). Read-mode
+     - disturb (see R16) and the row edge_rate, which holds the fastest
+       20 to 80 % edge of bl and sl at ff_hot. With CSU at 9.7 um square
+       (design notes, 2.11) sl rises at 0.71 to 1.22 V/ns and bl at 0.77 to
+       1.18 V/ns over the corners (disturb bench, one run at each corner).
+       The read-bias switch at read-mode entry is held by its junction
+       current (entry_ua, 16.6 to 29.3 uA), not by a measured rate. Read-mode
        exit is not in the row and stays open at 78 to 109 uA
        (run B; design notes, 2.9).
 

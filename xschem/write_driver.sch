@@ -181,7 +181,10 @@ C {lab_pin.sym} 1920 210 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 1880 180 0 0 {name=l117 lab=vb}
 C {lab_pin.sym} 1920 180 0 1 {name=l118 lab=vss}
 T {Same as MNBT} 1960 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 330 0 0 {name=CSU model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {9.7 um square: sl rises at 1.18 V/ns at ff_hot,
+under the 1.25 V/ns edge rule, and the write of 1
+still reaches 255 uA at ss_cold within 5 ns} 1980 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 330 0 0 {name=CSU model=cap_mim_m3_1 W=9.7 L=9.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 300 0 1 {name=l119 lab=sl}
 C {lab_pin.sym} 1900 360 0 1 {name=l120 lab=sl_up_n}
 T {Source-line pull-down gates} 2400 -680 0 0 0.3 0.3 {}
@@ -314,12 +317,13 @@ C {lab_pin.sym} 4520 -560 0 1 {name=l206 lab=sl}
 C {lab_pin.sym} 4480 -590 0 0 {name=l207 lab=sl_up_n}
 C {lab_pin.sym} 4520 -590 0 1 {name=l208 lab=vdd}
 T {Same as MBU} 4560 -630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 -440 0 0 {name=MSS W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -440 0 0 {name=MSS W=0.84 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 -470 0 1 {name=l209 lab=sl}
 C {lab_pin.sym} 4520 -410 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 4480 -440 0 0 {name=l211 lab=sl_slew}
 C {lab_pin.sym} 4520 -440 0 1 {name=l212 lab=vss}
-T {About 45 uA, so sl falls at under 1 V/ns} 4560 -480 0 0 0.15 0.15 {}
+T {About 90 uA against the Miller term of CSU,
+so sl falls at 0.3 to 0.46 V/ns} 4560 -480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 -290 0 0 {name=MSD W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 -320 0 1 {name=l213 lab=sl}
 C {lab_pin.sym} 4520 -260 0 1 {name=l214 lab=vss}
