@@ -308,7 +308,7 @@ with its cause and the fix that is now in the design.
    ff_hot (disturb bench, edge_vns) and 255 uA at ss_cold (write bench,
    iw_ua). The larger Miller term also held MSU partly on while sl fell,
    so sl fell at 0.10 V/ns at ss_cold and was still high when the next
-   write could start. MSS is now W 0.84, and sl falls at 0.30 to 0.50 V/ns.
+   write could start. MSS is now W 0.84, and sl falls at 0.32 to 0.50 V/ns.
    The row edge_rate holds the fastest bl or sl edge at ff_hot
    (``signoff sim signoff/jewra.toml disturb --corner X`` and ``write``,
    every corner). A tail copied from I_rd would make the rate nearly

@@ -323,7 +323,7 @@ C {lab_pin.sym} 4520 -410 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 4480 -440 0 0 {name=l211 lab=sl_slew}
 C {lab_pin.sym} 4520 -440 0 1 {name=l212 lab=vss}
 T {About 90 uA against the Miller term of CSU,
-so sl falls at 0.3 to 0.46 V/ns} 4560 -480 0 0 0.15 0.15 {}
+so sl falls at 0.3 to 0.5 V/ns} 4560 -480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 -290 0 0 {name=MSD W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 -320 0 1 {name=l213 lab=sl}
 C {lab_pin.sym} 4520 -260 0 1 {name=l214 lab=vss}
