@@ -181,7 +181,7 @@ C {lab_pin.sym} 1920 210 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 1880 180 0 0 {name=l117 lab=vb}
 C {lab_pin.sym} 1920 180 0 1 {name=l118 lab=vss}
 T {Same as MNBT} 1960 140 0 0 0.15 0.15 {}
-T {9.7 um square: sl rises at 1.18 V/ns at ff_hot,
+T {9.7 um square: sl rises at 1.22 V/ns at ff_hot,
 under the 1.25 V/ns edge rule, and the write of 1
 still reaches 255 uA at ss_cold within 5 ns} 1980 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 330 0 0 {name=CSU model=cap_mim_m3_1 W=9.7 L=9.7 MF=1 spiceprefix=X}
