@@ -129,6 +129,20 @@ core: all
 	signoff sim $(CONFIG) read --corner tt
 	$(PYTHON_EXE) doc/layout_png.py
 
+# The model bench at every corner, with its bit-error rate. Every corner runs
+# even after a failure, and any failure fails the target at the end.
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+model: all
+	@mkdir -p build/model
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim -j 1 --out build/signoff/model_$$corner $(CONFIG) model --corner $$corner \
+	        > build/model/$$corner.log 2>&1 || status=1; \
+	    grep -E '^model ' build/model/$$corner.log | tr ',' '\n' \
+	        | grep -E '^model|ber_log10|sep_error' | tr -d '\n'; echo; \
+	done; \
+	exit $$status
+
 # Each block's shortest bench at the crossings that the ranges allow, once,
 # outside CI. The offset bench runs without mismatch for its systematic trip.
 # Every run goes ahead after a miss, and any miss fails the target at the end.

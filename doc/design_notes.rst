@@ -586,3 +586,138 @@ with its cause and the fix that is now in the design.
    rlr sit on either side of the tail line. The two outputs carry 35.6 and
    35.5 fF, and the trip is 0.08 to 0.13 uA (0.010 to 0.021 of the worst
    separation) at the five corners.
+
+7. Model
+--------
+
+The read model (``model/jewra_model.py``) sets each row's X from
+X = V_b - I_j R, with the junction current I_j from M1's characteristic at
+the read level, and takes the cell and reference currents from the read
+transistors' characteristics at their rsl and rl levels. Every
+characteristic comes from the drawn read core with its ports held by bench
+sources, and the line levels come from the row, bit-line and source-line
+drivers at the nominal currents. The random offset is built from the kit's
+vth0 mismatch slopes and each device's area and gm, the systematic offset
+is the trip current of the transistor path with mismatch off, and the noise
+is the .noise spectrum of rl and rlr integrated over the sense window. That
+noise is an estimate, because ngspice has no periodic noise analysis. The
+bit-error rate integrates over the R_P of the cell and of the column's P
+reference (3 % sigma each), the offset that a column shares and the noise of
+each read. The model bench (``signoff sim signoff/jewra.toml model --corner
+C``, ``make model`` for all five) also simulates the transistor read path at
+the same worst junctions. Its figures at each corner are given in the
+following table, separations in uA, from one ``make model`` run.
+
+========  =======  =======  =======  =======  =========  ========
+Corner    Model P  Path P   Model    Path AP  Agreement  CPU time
+                            AP                error, %   s
+========  =======  =======  =======  =======  =========  ========
+tt        6.297    6.315    8.105    8.120    0.29       13.9
+ss_cold   6.183    6.204    8.042    8.060    0.34       13.9
+ff_hot    6.081    6.091    7.767    7.777    0.17       14.8
+sf_cold   7.684    7.640    9.918    9.902    0.58       17.8
+fs_hot    4.972    5.004    6.380    6.397    0.62       13.6
+========  =======  =======  =======  =======  =========  ========
+
+The offsets, the noise and the bit-error rates of the same run are given in
+the following table. The offset sigma is taken at the mid-point junction, as
+the offset bench takes it, and the bit-error rate is that of the worse state
+(AP at every corner, because the cell's own M1 moves X twice as far through
+R_AP). The array figure is the probability that a read of all 256 bits
+returns at least one error, with every bit in the worse state of its column.
+
+========  ==========  ======  ======  ========  ==========
+Corner    Systematic  Sigma   Noise   log10     log10
+          offset, uA  uA      rms uA  BER read  BER array
+========  ==========  ======  ======  ========  ==========
+tt        0.075       1.355   0.076   -8.50     -6.08
+ss_cold   0.075       1.585   0.071   -6.79     -4.36
+ff_hot    0.125       1.136   0.077   -10.38    -7.96
+sf_cold   0.075       1.915   0.086   -6.45     -4.04
+fs_hot    0.075       0.946   0.066   -10.43    -7.99
+========  ==========  ======  ======  ========  ==========
+
+The CPU times are from the same run, one corner at a time on the shared
+machine. The model's offset sigma is 0.946 uA at fs_hot against 0.99 uA
+from 30 mismatch samples of the offset bench (section 1.15), and 1.355 uA
+at tt against 1.106 uA (0.1752 of 6.315 uA, ``signoff sim -j 1
+signoff/jewra.toml offset --corner tt --samples 30``), so it leans
+pessimistic where it differs.
+
+7.1 Sweeps through the line drivers
+   The first block deck held read_bias, the row drivers, the write driver
+   and the read core, and every DC point took about 34 Newton iterations,
+   even where the swept source drove nothing. The row and write drivers
+   took 26 to 27 iterations a point alone. The deck took 98 s of CPU at tt.
+   The drivers now run at operating points only (``model_lines.spice``), the
+   read core is swept in a deck of its own with its word lines held at the
+   read level (``model_core.spice``), and the grids are 20 mV in X and 25 mV
+   in rsl, with bilinear interpolation. The four decks take 1.0, 1.1, 6.0
+   and 1.4 s of ngspice CPU at tt.
+
+7.2 Input-diode sweep below rl at ff_hot
+   The diode characteristic was swept to 1.1 V, and at ff_hot (VDD 1.98 V)
+   rl sits above it, so the model bench stopped on a zero division. The
+   sweep runs to VDD, and a current outside the swept range now fails the
+   bench.
+
+7.3 Latch offset from its static gm
+   gm dVth of the latch pair at its balance point gave 0.76 uA at tt,
+   against 0.12 uA for the latch, reset, switches and clamps together in the
+   mismatch runs of section 1.15. The pair is off when the reset releases,
+   and the nodes rise on the mirror currents, so a threshold step only
+   competes with the node difference that the current difference builds by
+   the time the pair regenerates. The model takes I dVth / V at the pair's
+   balance level V, 0.105 uA at tt.
+
+7.4 Row-line loop of the model
+   The model first found each row current by fixed-point iteration through
+   its rsl level. With the planted row-driver fault (section 7.7) R gm
+   exceeded 1 and the iteration left the diode table at fs_hot. Each row
+   current is now found by bisection, which holds for any line resistance.
+
+7.5 Sense window of a slow latch
+   The window transient first ran 1.5 ns, and at tt the latch outputs had
+   split by only 0.2 V by then, so the measure failed. It runs 5 ns, and the
+   split is taken from the magnitude of the output difference, so a wrong
+   read is timed as well. The window is 1.61 to 2.20 ns over the corners.
+
+7.6 Noise referred through a falling transimpedance
+   The first estimate referred the rl noise to the input by the transfer at
+   each frequency, and that input noise rose as f^2 above 1 GHz (37 pA/rtHz
+   at 100 GHz at tt), so the window integral grew with its upper frequency.
+   The mirrors act on the rl and rlr voltages, so their noise is now
+   referred by the DC transimpedance, which gives 0.076 uA instead of
+   0.118 uA at tt. The deck uses the Sparse solver and gives its test
+   sources an AC value. The kit gives a fully on nfet_g5v0d10v5 negative
+   thermal noise (in a two-device deck with the model bench's tt header, a
+   copy of M1 with its gate at 3.3 V and 0.14 V on its drain gave
+   2.99 pA/rtHz with a 1 kOhm load, below the load's own 4.07 pA/rtHz), so
+   the row drivers' pass devices sit with wl and wlr on one bench node and
+   read_bias is left out. The cells' M1 works in saturation, and a
+   copy of it at the read level shows 2.14 to 2.18 times the long-channel
+   4kT (2/3) gm at every corner (``access_noise_ratio``). The bench fails if
+   that ratio is not positive. The mirror output devices, which .noise of
+   rl and rlr does not reach, are added as 4kT (2/3) gm each, which by the
+   same ratio may be half the kit's figure. The noise stays under a tenth of
+   the offset sigma at every corner, so the bit-error rate hardly moves.
+
+7.7 Planted fault of the model
+   The planted fault ``tests/faults/row_pull_down_one_column.patch`` sizes
+   the storage rows' rsl pull-down for one column's M2 current (W 5 in
+   place of W 80). The selected rsl rises, and the worst P separation falls
+   as given in the following table, from the model bench at each corner on
+   a patched copy, in uA. The model follows the transistors within 6.4 %,
+   so model_agreement holds, and the project row model_separation
+   (model.sep_ua at least 4 uA, the specification's separation limit)
+   catches the fault at every corner.
+
+   ========  ========  ============
+   Corner    Model P   Path P
+   ========  ========  ============
+   tt        -16.10    -15.62
+   ss_cold   -13.37    -12.57
+   ff_hot    -17.99    -17.71
+   sf_cold   -18.56    -17.90
+   fs_hot    -16.52    -15.58
+   ========  ========  ============
