@@ -302,8 +302,7 @@ let free_read = 1 - access
 * ----------------------------------------------------------------------------
 * Largest current of a junction not being written or read, each phase
 * ----------------------------------------------------------------------------
-* max_ua covers both writes and read-mode entry. The access and the exit
-* from read mode are printed beside it.
+* max_ua covers both writes, read-mode entry, the access and read-mode exit.
 let j0 = abs(v(xcolumn.xjunction0.current)) * 1e6
 let j1 = abs(v(xcolumn.xjunction1.current)) * 1e6
 let j2 = abs(v(xcolumn.xjunction2.current)) * 1e6
@@ -416,6 +415,8 @@ end
 if switched = 1 and flipped = 0 and found = 1
   let max_ua = 0.5 * (write0_ua + write1_ua + abs(write0_ua - write1_ua))
   let max_ua = 0.5 * (max_ua + entry_ua + abs(max_ua - entry_ua))
+  let max_ua = 0.5 * (max_ua + access_ua + abs(max_ua - access_ua))
+  let max_ua = 0.5 * (max_ua + exit_ua + abs(max_ua - exit_ua))
   echo "max_ua = $&max_ua"
 else
   echo "error: the writes did not switch only their own cells, or an edge was not found"

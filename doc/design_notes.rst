@@ -277,16 +277,25 @@ with its cause and the fix that is now in the design.
    the junction model's switching timers and switched row 5 at ss_cold and
    sf_cold before any edge. The write drivers now start idle.
 
-2.9 Read-mode exit and the rsl edges (open)
-   At read-mode exit every rsl falls from VDD while the X nodes still sit at
-   V_b, and each M2 draws its channel charge from X through the junction:
-   81 to 113 uA over the corners (disturb bench, exit_ua, 113 uA at ff_hot).
-   The selected row's and the references' rsl fall the same way at an
-   access. Delaying the fall of rsl at exit with a weak rd pull-up in the row
-   driver (W 1 L 1) let bl and X reach ground first and brought the exit to
-   21 uA at ff_hot, but MRP and MRN then conducted together in all 18 row
-   drivers, 15 mA for 5 ns, so it was not kept. The disturb row covers the
-   writes and read-mode entry, and the exit stays open.
+2.9 Read-mode exit and the rsl edges
+   At read-mode exit every idle row's rsl fell from VDD in about 0.3 ns
+   while the X nodes still sat at V_b, and each M2 drew its channel charge
+   from X through the junction: 81 to 113 uA over the corners (disturb
+   bench, exit_ua, 113 uA at ff_hot). Delaying the fall of rsl at exit with
+   a weak rd pull-up in the row driver (W 1 L 1) let bl and X reach ground
+   first and brought the exit to 21 uA at ff_hot, but MRP and MRN then
+   conducted together in all 18 row drivers, 15 mA for 5 ns, so it was not
+   kept. A longer R1 alone, which sets how fast MRN's gate rises, gave
+   99.7 uA at L 10 and 96.6 uA at L 20 at ff_hot (disturb bench on a copy)
+   and would have slowed the access by as much. R1 is now L 100, about
+   10 kOhm, so at exit MRP turns off at once and MRN turns on over about
+   1.5 ns while bl and the X nodes fall. A second pull-up of rsl_dn (MPF1
+   and MPF2), on only while rd and rsl_on are both high, keeps the access
+   as fast as before: read access 8.026 ns at ss_cold against 8.023 ns
+   (read bench, ``signoff sim signoff/jewra.toml read --corner ss_cold``).
+   The exit now carries 22.4 (ss_cold) to 63.1 uA (ff_hot), and the disturb
+   row covers it, with the access (``signoff sim signoff/jewra.toml
+   disturb``, every corner).
 
 2.10 nfet_01v8 stress after the driver change
    The slew-limited driver moved the stress figure from 2.033 to 2.018 V at

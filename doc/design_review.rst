@@ -254,6 +254,7 @@ made on the same tree.
        1.18 V/ns over the corners (disturb bench, one run at each corner).
        The read-bias switch at read-mode entry is held by its junction
        current (entry_ua, 16.6 to 29.3 uA), not by a measured rate. Read-mode
-       exit is not in the row and stays open at 78 to 109 uA
-       (run B; design notes, 2.9).
+       exit carried 78 to 109 uA (run B). With the slower rsl fall of the
+       row driver (design notes, 2.9) it carries 22.4 to 63.1 uA, and the
+       disturb row now covers it.
 

@@ -140,11 +140,14 @@ C {lab_pin.sym} 120 370 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 120 430 0 1 {name=l82 lab=rsl_up_n}
 C {lab_pin.sym} 80 400 0 0 {name=l83 lab=rsl_on_n}
 C {lab_pin.sym} 120 400 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/res_generic_po.sym} -60 550 0 0 {name=R1 W=0.5 L=5 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} -60 550 0 0 {name=R1 W=0.5 L=100 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} -60 520 0 1 {name=l85 lab=rsl_up_n}
 C {lab_pin.sym} -60 580 0 1 {name=l86 lab=rsl_dn}
 T {Splits the gate so that the two rsl devices
-break before they make} 0 510 0 0 0.15 0.15 {}
+break before they make. L 100, about 10 kOhm: at read-mode exit
+MRN turns on over about 1.5 ns, once bl and the idle rows'
+X nodes are on their way down, so their M2s draw little
+channel charge through the junctions} 0 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 700 0 0 {name=MN12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 670 0 1 {name=l87 lab=rsl_dn}
 C {lab_pin.sym} -80 730 0 1 {name=l88 lab=rsl_stack}
@@ -155,6 +158,28 @@ C {lab_pin.sym} -80 800 0 1 {name=l91 lab=rsl_stack}
 C {lab_pin.sym} -80 860 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} -120 830 0 0 {name=l93 lab=rsl_on_n}
 C {lab_pin.sym} -80 830 0 1 {name=l94 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPRD W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 320 430 0 1 {name=l301 lab=rd_n}
+C {lab_pin.sym} 280 400 0 0 {name=l302 lab=rd}
+C {lab_pin.sym} 320 400 0 1 {name=l303 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNRD W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l304 lab=rd_n}
+C {lab_pin.sym} 320 530 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 280 500 0 0 {name=l306 lab=rd}
+C {lab_pin.sym} 320 500 0 1 {name=l307 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 650 0 0 {name=MPF1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 620 0 1 {name=l308 lab=vdd}
+C {lab_pin.sym} 520 680 0 1 {name=l309 lab=rsl_fast}
+C {lab_pin.sym} 480 650 0 0 {name=l310 lab=rd_n}
+C {lab_pin.sym} 520 650 0 1 {name=l311 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 780 0 0 {name=MPF2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 750 0 1 {name=l312 lab=rsl_fast}
+C {lab_pin.sym} 520 810 0 1 {name=l313 lab=rsl_dn}
+C {lab_pin.sym} 480 780 0 0 {name=l314 lab=rsl_on_n}
+C {lab_pin.sym} 520 780 0 1 {name=l315 lab=vdd}
+T {Access path of rsl_dn, on only while rd and rsl_on are high,
+so R1 slows the exit and not the access. W 4 as MP9 and MP10} 560 700 0 0 0.15 0.15 {}
 T {Word line} 1600 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -550 0 0 {name=MU W=10 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 -580 0 1 {name=l95 lab=vddh}
