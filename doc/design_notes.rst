@@ -342,6 +342,28 @@ with its cause and the fix that is now in the design.
    and that the internal reset rises no earlier than the second clock edge
    after en.
 
+3.8 Hold buffer on the power-good input
+   The SDC gave en and rst_n an input delay on clk like any other input, so
+   the flow's hold repair met a removal check at the synchroniser and put a
+   1.04 ns delay cell (dlygate4sd3_1) in series with en (flow/run_flow.sh,
+   slow corner, 2026-12-21). A release of en or rst_n comes at any phase
+   of clk and the synchroniser's two stages take it up. Both ports now
+   have a bound of one clock period (set_max_delay with
+   -ignore_clock_latency) and no hold check. The delay cell is gone, and the
+   slowest bounded path, en to waiting_n, keeps 0.74 ns at the slow corner
+   in the same run as entry 3.9.
+
+3.9 Timing repair on ideal port budgets
+   The stock flow repairs timing after clock tree synthesis with its port
+   budgets counted from the ideal clock, while sign-off counts them from the
+   mean clock arrival at the registers (0.63 ns at the slow corner). The
+   repair chased the ready output at -0.30 ns, which the tree's latency
+   already pays for, in 157 s of the 209 s of global routing
+   (flow/run_flow.sh with NUM_CORES 2, 2026-12-21). The repair after the
+   tree now runs in POST_CTS_TCL on the SDC read again with the budgets
+   moved by the mean arrival (flow/port_budgets.tcl, which the slack script
+   reads too), and its worst endpoints are real register paths.
+
 4. Simulation
 -------------
 
