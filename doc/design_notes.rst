@@ -345,24 +345,61 @@ with its cause and the fix that is now in the design.
 3.8 Hold buffer on the power-good input
    The SDC gave en and rst_n an input delay on clk like any other input, so
    the flow's hold repair met a removal check at the synchroniser and put a
-   1.04 ns delay cell (dlygate4sd3_1) in series with en (flow/run_flow.sh,
-   slow corner, 2026-12-21). A release of en or rst_n comes at any phase
-   of clk and the synchroniser's two stages take it up. Both ports now
-   have a bound of one clock period (set_max_delay with
-   -ignore_clock_latency) and no hold check. The delay cell is gone, and the
-   slowest bounded path, en to waiting_n, keeps 0.74 ns at the slow corner
-   in the same run as entry 3.9.
+   1.04 ns delay cell (dlygate4sd3_1) in series with en (flow/run_flow.sh
+   at NUM_CORES 2, slow corner). A release of en or rst_n comes at any phase
+   of clk and the synchroniser's two stages take it up. Both ports now have
+   a bound of one clock period (set_max_delay with -ignore_clock_latency)
+   and no hold check. The delay cell is gone, and the slowest bounded path,
+   en to waiting_n, keeps 0.79 ns at the slow corner
+   (`signoff sim signoff/jewra.toml flow`, 2026-12-21).
 
 3.9 Timing repair on ideal port budgets
    The stock flow repairs timing after clock tree synthesis with its port
    budgets counted from the ideal clock, while sign-off counts them from the
    mean clock arrival at the registers (0.63 ns at the slow corner). The
    repair chased the ready output at -0.30 ns, which the tree's latency
-   already pays for, in 157 s of the 209 s of global routing
-   (flow/run_flow.sh with NUM_CORES 2, 2026-12-21). The repair after the
-   tree now runs in POST_CTS_TCL on the SDC read again with the budgets
-   moved by the mean arrival (flow/port_budgets.tcl, which the slack script
-   reads too), and its worst endpoints are real register paths.
+   already pays for, and global routing took 209 s, 157 s of them in repair
+   (flow/run_flow.sh at NUM_CORES 2). The repair after the tree now runs in
+   POST_CTS_TCL on the SDC read again, with the budgets moved by the mean
+   arrival (flow/port_budgets.tcl, which the slack script reads too). Its
+   first run stopped at clock tree synthesis, because the flow sources
+   POST_CTS_TCL inside a procedure while read_sdc sets the SDC's variables
+   globally, so flow/port_budgets.tcl reads ::io_delay.
+
+3.10 Setup of the start flip-flops at the slow corner
+   With the budgets of entry 3.9 the flow left -0.158 ns at the slow corner
+   on start_any_write, from ready and from the we input through and4_1 and
+   a2111o_1, while the fast corner kept 1.44 ns (flow/run_flow.sh at
+   NUM_CORES 2). A dfrtp takes 0.9 to 1.0 ns from clock to a falling output
+   at ss_n40C_1v60 in these paths, and a dfxtp 0.67 ns. Three changes were
+   tried with the flow at NUM_CORES 1.
+
+   - buf_2 instead of the delay buffer clkdlybuf4s15_1 that buffer_ports
+     puts on every port (BUFFER_PORTS_ARGS) gave -0.186 ns, and -0.017 ns
+     beside ready_copy, so it was dropped.
+   - A separate start_boot flip-flop, with start_any_write as the OR of
+     start_write and start_boot, left wdata at -0.55 ns in global routing,
+     so that run was stopped and the change dropped.
+   - ready_copy, a copy of ready without reset for the start logic, gave
+     -0.006 ns, now on wl_on from start_access through o21a_1 and a22o_1.
+
+   The fix is ready_copy with start_write and start_access also without a
+   reset. The first clock edge while reset_n is low loads ready_copy with 0,
+   the second loads both starts with 0, and reset_n rises only after two
+   such edges, so the reset test and the random testbench are unchanged
+   (enable_violations 0, unknown_outputs 0, failures 0). The flow then gave
+   +0.037 ns of setup (addr_high to rsl_on[1]), +0.095 ns of hold at the
+   fast corner and no routing violation (`signoff sim signoff/jewra.toml
+   flow`, 2026-12-21).
+
+3.11 Synthesis Liberty and target
+   The flow configuration set LIB_FILES to the slow corner, but the
+   platform's own configuration sets it again to the typical Liberty, so
+   synthesis always mapped at typical. The ABC period that the flow takes
+   from the SDC is empty, because the SDC gives the period as a Tcl
+   variable. Synthesis with the slow Liberty and with ABC periods of 1100,
+   700 and 500 ps gave the same and4_1 and a2111o_1 on start_any_write, so
+   the LIB_FILES line was removed and neither is set.
 
 4. Simulation
 -------------

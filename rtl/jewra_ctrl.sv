@@ -70,9 +70,9 @@ module jewra_ctrl (
     // select is one three-input gate away from a flip-flop.
     logic [3:0]  addr_low, addr_high;
     logic [15:0] data;
-    logic        taken;
+    logic        taken, ready_copy;
 
-    assign taken = req & ready;
+    assign taken = req & ready_copy;
 
     always_ff @(posedge clk) begin
         if (ready) begin
@@ -123,12 +123,10 @@ module jewra_ctrl (
             access1       <= 1'b0;
             access2       <= 1'b0;
             read_idle     <= 1'b0;
-            start_write     <= 1'b0;
             start_boot_p    <= 1'b0;
             start_boot_ap   <= 1'b0;
             start_any_write <= 1'b0;
             start_read    <= 1'b0;
-            start_access  <= 1'b0;
             write_pending <= 1'b0;
             boot_p_due    <= 1'b1;
             boot_ap_due   <= 1'b1;
@@ -151,12 +149,10 @@ module jewra_ctrl (
             read_idle <= access2 & ~start_access;
 
             // Starts, a cycle ahead
-            start_write     <= next_write;
             start_boot_p    <= next_boot_p;
             start_boot_ap   <= next_boot_ap;
             start_any_write <= next_write | next_boot_p | next_boot_ap;
             start_read      <= idle & taken & ~we;
-            start_access    <= entry2 | (access1 & taken & ~we);
 
             // A write taken during an access waits for read mode to close
             write_pending <= (access1 & taken & we) | (write_pending & ~read_idle);
@@ -172,11 +168,14 @@ module jewra_ctrl (
     // before it, because a row driver whose enable is high while rd is low
     // drives its word line to VDDH. closing marks the last access cycle.
     logic row_hold, access_hold, reference_hold, closing;
+    logic next_ready;
 
     assign closing        = access2 & ~start_access;
     assign row_hold       = ~(write5 | access2);
     assign access_hold    = ~access2;
     assign reference_hold = ~(write5 | closing);
+    assign next_ready     = access0 | (idle & ready & ~req) | (write5 & ~boot_ap_due)
+                          | (read_idle & ~write_pending);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -188,8 +187,7 @@ module jewra_ctrl (
             wr     <= 1'b0;
             se     <= 1'b0;
         end else begin
-            ready <= access0 | (idle & ready & ~req) | (write5 & ~boot_ap_due)
-                   | (read_idle & ~write_pending);
+            ready <= next_ready;
             valid <= access2;
             rd    <= start_read | (rd & ~read_idle);
             wr    <= write0 | (wr & ~write4);
@@ -205,6 +203,17 @@ module jewra_ctrl (
             rsl_on[16] <= start_access | (rsl_on[16] & access_hold);
             rsl_on[17] <= start_access | (rsl_on[17] & access_hold);
         end
+    end
+
+    // ready_copy is ready again, and these three flip-flops have no reset,
+    // because a flip-flop with reset is about 0.3 ns slower at the slow
+    // corner. The first clock edge while reset_n is low loads ready_copy with
+    // 0, the second one loads the starts with 0, and reset_n rises only after
+    // two such edges.
+    always_ff @(posedge clk) begin
+        ready_copy   <= next_ready;
+        start_write  <= next_write;
+        start_access <= entry2 | (access1 & taken & ~we);
     end
 
     // wdata has a synchronous reset, so that it maps onto enable flip-flops

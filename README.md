@@ -117,8 +117,8 @@ Two rows stay open in `signoff/pending` after three recorded attempts each:
 nfet_01v8_stress (design notes, section 5.1) and read_tracking (design notes,
 section 1.14). The disturb current at read-mode exit, which the disturb row
 does not cover, reaches 109 uA at ff_hot and is listed there as well. The
-model, the logic's flow as a bench, the datasheet and two planted faults are
-not built yet and stand there too, with the CI budget of 100 CPU-minutes,
+model, the datasheet and the planted fault that moves a figure of the model
+are not built yet and stand there too, with the CI budget of 100 CPU-minutes,
 which the run misses (section 6), and the sl edge rate of a write, which
 is faster than the edge rule (design review, V5).
 
@@ -219,6 +219,16 @@ other runs shared the machine.
 | idle, each corner | 0.4 to 0.5 min, CI | 5 min |
 | power_cycle, each corner | 0.3 to 0.4 min, CI | 5 min |
 | write and stress, one corner each | 0.2 to 0.3 min, CI | 5 min |
+
+The sequencer's flow bench (`signoff sim signoff/jewra.toml flow`, which
+runs `flow/run_flow.sh` with NUM_CORES 2, 2026-12-21) took 4.8 minutes of
+wall time and 5.8 CPU-minutes (329.6 s user and 19.1 s system, from
+`/usr/bin/time -v`) while other runs shared the machine. The flow as it
+stood before design notes, sections 3.8 to 3.10, took 6.7 minutes and 8.5
+CPU-minutes (`flow/run_flow.sh` alone under `/usr/bin/time -v`), most of the
+difference being timing repair in global routing. The bench adds its
+5.8 CPU-minutes to the CI run of section 2. Pin access, which global and detailed routing each run,
+and detailed routing take most of what is left.
 
 The macro holds about 2,800 transistors and 288 junctions, and each Newton
 iteration of the whole macro takes about 30 ms, two thirds of it in device
