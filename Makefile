@@ -143,6 +143,56 @@ crossings: all
 	done; \
 	exit $$status
 
+# ----------------------------------------------------------------------------
+# Datasheet plots and tables
+# ----------------------------------------------------------------------------
+# The write, stress and energy benches always run here, because the plots
+# need their waveforms at tt and ff_hot. Separation, offset and the model
+# come from the last whole sign-off run when it holds them, and are run here
+# otherwise. The electrical characteristics are refilled only from a whole run.
+DOC_PYTHON     ?= /usr/bin/python3
+DATASHEET_RUNS := build/datasheet
+DATASHEET_JOBS ?= 2
+WHOLE_RUN      := build/signoff/jewra
+ALL_CORNERS    := tt,ss_cold,ff_hot,sf_cold,fs_hot
+SEPARATION_RUN := $(if $(wildcard $(WHOLE_RUN)/spec/separation),$(WHOLE_RUN),$(DATASHEET_RUNS)/separation)
+OFFSET_RUN     := $(if $(wildcard $(WHOLE_RUN)/spec/offset),$(WHOLE_RUN),$(DATASHEET_RUNS)/offset)
+MODEL_RUN      := $(if $(wildcard $(WHOLE_RUN)/spec/model),$(WHOLE_RUN),$(DATASHEET_RUNS)/model)
+
+# One bench into a folder of its own, which then records the command. A
+# missed row (the stress row is open) goes ahead, because the datasheet
+# reports it, and the table generator fails on a run that printed no figure.
+define datasheet_sim
+signoff sim $(CONFIG) $(1) $(2) -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/$(1) \
+    || echo "$(1): signoff sim reported a miss or an error, see $(DATASHEET_RUNS)/$(1)"
+echo "signoff sim $(CONFIG) $(1) $(2) --out $(DATASHEET_RUNS)/$(1)" > $(DATASHEET_RUNS)/$(1)/command.txt
+endef
+
+datasheet: all
+	@mkdir -p $(DATASHEET_RUNS)
+	$(call datasheet_sim,write,--corner tt)
+	$(call datasheet_sim,stress,--corner ff_hot)
+	$(call datasheet_sim,energy,--corner tt)
+	$(if $(filter $(WHOLE_RUN),$(SEPARATION_RUN)),,$(call datasheet_sim,separation,--corner $(ALL_CORNERS)))
+	$(if $(filter $(WHOLE_RUN),$(OFFSET_RUN)),,$(call datasheet_sim,offset,--corner $(ALL_CORNERS) --samples 30))
+	if [ "$(MODEL_RUN)" != "$(WHOLE_RUN)" ] && grep -q '^name *= *"model"' $(CONFIG); then \
+	    { signoff sim $(CONFIG) model --corner $(ALL_CORNERS) -j $(DATASHEET_JOBS) \
+	        --out $(DATASHEET_RUNS)/model || echo "model: signoff sim reported a miss or an error"; } && \
+	    echo "signoff sim $(CONFIG) model --corner $(ALL_CORNERS) --out $(DATASHEET_RUNS)/model" \
+	        > $(DATASHEET_RUNS)/model/command.txt; \
+	fi
+	$(DOC_PYTHON) doc/datasheet_plots.py --write $(DATASHEET_RUNS)/write \
+	    --read $(DATASHEET_RUNS)/energy --stress $(DATASHEET_RUNS)/stress \
+	    --separation $(SEPARATION_RUN) --offset $(OFFSET_RUN) \
+	    $$(test -d $(MODEL_RUN)/spec/model && echo --model $(MODEL_RUN)) --out doc
+	$(DOC_PYTHON) doc/datasheet_tables.py --write $(DATASHEET_RUNS)/write \
+	    --energy $(DATASHEET_RUNS)/energy --stress $(DATASHEET_RUNS)/stress \
+	    --separation $(SEPARATION_RUN) --offset $(OFFSET_RUN) \
+	    $$(test -f $(WHOLE_RUN)/report.json && echo --whole $(WHOLE_RUN)) \
+	    $$(test -d $(MODEL_RUN)/spec/model && echo --model $(MODEL_RUN))
+	@test -f $(WHOLE_RUN)/report.json || echo "no whole run in $(WHOLE_RUN):" \
+	    "the electrical characteristics of doc/datasheet.rst are left as they are"
+
 test: all pytest signoff
 
 pytest:

@@ -172,6 +172,7 @@ set num_threads=1
 * netlisted blocks.
 .include $ROOT/build/stress/save.spice
 save v(xcolumn.xjunction15.state) v(xcolumn.xjunction14.state)
+save v(wr) v(din) v(wl_on15) v(wl_on14) v(xcolumn.bl15) v(xcolumn.sl15)
 tran 50p 42.5n 0 50p
 
 .include $ROOT/build/stress/pairs.spice
@@ -187,6 +188,14 @@ if switched lt 1
   echo "error: the writes did not switch both junctions"
   quit 1
 end
+
+* ----------------------------------------------------------------------------
+* Worst pair over time, for the datasheet
+* ----------------------------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+option numdgt=5
+wrdata stress_wave.txt max_pair_trace v(wr) v(din) v(wl_on15) v(wl_on14) v(xcolumn.bl15) v(xcolumn.sl15)
 
 echo "worst pair: $max_pair"
 echo "max_pair_v = $&max_pair_v"

@@ -220,6 +220,7 @@ def check_fragment(pairs, device_count):
         lines.append("if span gt max_pair_v")
         lines.append("  let max_pair_v = span")
         lines.append(f"  set max_pair = \"{a} {b}\"")
+        lines.append(f"  let max_pair_trace = {probe(a)} - {probe(b)}")
         lines.append("end")
     lines.append(f"let pair_count = {len(pairs)}")
     return "\n".join(lines) + "\n"

@@ -168,6 +168,10 @@ crsl15 rslb15 vss {c_rsl_others}
 set num_threads=1
 save v(xcolumn.xjunction15.current) v(xcolumn.xjunction14.current)
 save v(xcolumn.xjunction15.state) v(xcolumn.xjunction14.state) i(vdd)
+
+* write waveforms for the datasheet
+save v(wr) v(din) v(xcolumn.wlm15) v(xcolumn.wlm14) v(xcolumn.bl15) v(xcolumn.sl15)
+save v(xcolumn.x15) v(xcolumn.x14)
 tran 50p 42.5n 0 50p
 
 * ----------------------------------------------------------------------------
@@ -202,6 +206,14 @@ echo "iw_p2ap_ua = $&iw_p2ap_ua"
 echo "iw_ua = $&iw_ua"
 echo "switched = $&switched"
 echo "ivdd_write_ua = $&ivdd_write_ua"
+
+* ----------------------------------------------------------------------------
+* Waveforms for the datasheet
+* ----------------------------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+option numdgt=5
+wrdata write_wave.txt v(wr) v(din) v(xcolumn.wlm15) v(xcolumn.wlm14) v(xcolumn.bl15) v(xcolumn.sl15) v(xcolumn.x15) v(xcolumn.x14) v(xcolumn.xjunction15.current) v(xcolumn.xjunction14.current) v(xcolumn.xjunction15.state) v(xcolumn.xjunction14.state)
 quit 0
 .endc
 .end

@@ -505,6 +505,16 @@ with its cause and the fix that is now in the design.
    88.2 uA instead of 96.1 uA at read-mode exit, whose peak is narrower than
    the step.
 
+4.17 Worst stress pair as a waveform
+   The stress bench names its worst pair in a string variable, and
+   ngspice's foreach and list syntax take a quoted string as one word, so the
+   deck could not split it into its two nets to write that pair's waveform.
+   The generated probe fragment now copies the difference of the worst pair
+   into the vector max_pair_trace whenever it finds a larger one, and the
+   bench writes that vector with wrdata. The figure is unchanged (2.198 V at
+   ff_hot, ``signoff sim signoff/jewra.toml stress --corner ff_hot``), and
+   wrdata adds well under a second to the run.
+
 5. Open failures
 ----------------
 

@@ -158,6 +158,8 @@ tran 10p 1n 0 10p
 .include pairs.spice
 echo "worst: $max_pair"
 echo "max_pair_v = $&max_pair_v"
+let trace_end = max_pair_trace[length(max_pair_trace) - 1]
+echo "trace_end = $&trace_end"
 .endc
 .end
 """
@@ -185,3 +187,20 @@ def test_fragments_pick_the_largest_pair(tmp_path, a, b, c, value, pair):
     measured, worst = run_fragments(tmp_path, pairs, a, b, c)
     assert measured == pytest.approx(value, rel=1e-3)
     assert worst == pair
+
+
+@pytest.mark.parametrize("a, b, c, trace", [
+    (2.0, -0.5, 1.0, 2.5),
+    (0.5, -0.5, 3.0, -3.5),
+    (-1.5, -1.0, -0.8, 1.5),
+])
+def test_fragments_keep_the_worst_pair_trace(tmp_path, a, b, c, trace):
+    pairs = [("0", "a"), ("a", "b"), ("b", "c")]
+    (tmp_path / "save.spice").write_text(pairs_module.save_fragment(pairs))
+    (tmp_path / "pairs.spice").write_text(pairs_module.check_fragment(pairs, 1))
+    (tmp_path / "deck.spice").write_text(DECK.format(a=a, b=b, c=c))
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:]
+    end = [line for line in result.stdout.splitlines() if line.startswith("trace_end =")]
+    assert float(end[0].split("=")[1]) == pytest.approx(trace, rel=1e-3)

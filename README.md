@@ -117,7 +117,7 @@ Two rows stay open in `signoff/pending` after three recorded attempts each:
 nfet_01v8_stress (design notes, section 5.1) and read_tracking (design notes,
 section 1.14). The disturb current at read-mode exit, which the disturb row
 does not cover, reaches 109 uA at ff_hot and is listed there as well. The
-model, the logic's flow as a bench, the datasheet and two planted faults are
+model, the logic's flow as a bench and two planted faults are
 not built yet and stand there too, with the CI budget of 100 CPU-minutes,
 which the run misses (section 6), and the sl edge rate of a write, which
 is faster than the edge rule (design review, V5).
@@ -156,16 +156,21 @@ Debian packages it uses and calls `make test`.
 | `make corners` | The four-word function bench at every corner and the fixed-seed mismatch run of the read path |
 | `make core` | Draws the read core with Magic, runs `signoff run signoff/jewra_core.toml` (DRC, LVS, extraction and the core's own row), runs the read bench at typical with the extracted core in the array, and redraws `doc/read_core_layout.png` |
 | `make crossings` | The shortest bench of each block at the three crossing corners |
+| `make datasheet` | Runs the write bench at tt, the stress bench at ff_hot and the energy bench at tt into `build/datasheet`, and the separation and offset benches at every corner unless the last whole run in `build/signoff/jewra` holds them, then redraws the plots and refills the tables of `doc/datasheet.rst` |
 | `make test` | Runs the Python tests and `signoff run` on both configurations in `signoff/` |
 
-`make model` and `make datasheet` are not built yet and stop with an error.
+`make model` is not built yet and stops with an error. `make datasheet`
+draws its plots with Debian's matplotlib (`apt-get install
+python3-matplotlib`, for `/usr/bin/python3`, which `DOC_PYTHON` names), and
+takes about 23 minutes on two cores from a fresh clone (section 6).
 
 ## 4. Tools
 
 The project needs, on the PATH: `signoff`, ngspice 45 with d_cosim and
 Icarus Verilog's libvvp, OpenVAF (`openvaf`, for the compiled junction),
 xschem, Magic and Netgen (the read core), Icarus Verilog 13, Python 3 with
-pytest, and the SKY130 PDK under `PDK_ROOT` (sky130A). `make core` draws its
+pytest, and the SKY130 PDK under `PDK_ROOT` (sky130A). The datasheet plots
+need matplotlib in `/usr/bin/python3`. `make core` draws its
 picture with a Python that has the `klayout` module (`PYTHON_EXE`). The
 OpenROAD flow scripts under `FLOW_HOME` serve the sequencer's flow script.
 
@@ -180,7 +185,7 @@ OpenROAD flow scripts under `FLOW_HOME` serve the sequencer's flow script.
 | `layout/` | Magic Tcl script of the read core |
 | `flow/` | The stock OpenROAD flow on the sequencer |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes, the results-table and layout-picture generators, and the layout picture |
+| `doc/` | Datasheet (`datasheet.rst`) with its plot and table generators and their plots, design review, design notes, the results-table and layout-picture generators, and the layout picture |
 | `tests/` | Python tests, test inputs in `tests/cases/` |
 
 ## 6. Run times
