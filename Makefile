@@ -189,7 +189,7 @@ datasheet: all
 	    --energy $(DATASHEET_RUNS)/energy --stress $(DATASHEET_RUNS)/stress \
 	    --separation $(SEPARATION_RUN) --offset $(OFFSET_RUN) \
 	    $$(test -f $(WHOLE_RUN)/report.json && echo --whole $(WHOLE_RUN)) \
-	    $$(test -d $(MODEL_RUN)/spec/model && echo --model $(MODEL_RUN))
+	    $$(test -d $(MODEL_RUN)/spec/model && echo --model $(MODEL_RUN)) --netlists build/spice
 	@test -f $(WHOLE_RUN)/report.json || echo "no whole run in $(WHOLE_RUN):" \
 	    "the electrical characteristics of doc/datasheet.rst are left as they are"
 

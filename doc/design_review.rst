@@ -242,8 +242,11 @@ made on the same tree.
      - moderate
      - The row keeps its burst definition. The energy of entry, exit and a
        16-word boot read belongs in the datasheet.
-     - read_energy 69.7 pJ at tt (run B). The datasheet is not written yet,
-       so entry, exit and the boot read are not given.
+     - read_energy 69.7 pJ at tt (run B). The energy bench also measures
+       read-mode entry, 77.3 pJ over 9.6 ns, and exit, 68.2 pJ over 7.8 ns,
+       around its first read, and the datasheet, section 8.1, gives a
+       16-word boot read of 1260.3 pJ computed from them (``signoff sim
+       signoff/jewra.toml energy --corner tt``, 2026-12-21).
    * - V5
      - A 1.2 ns edge at 1.98 V puts 132 uA through each unselected junction.
      - moderate

@@ -9,8 +9,6 @@ import sys
 
 import pytest
 
-pytest.importorskip("matplotlib")
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]

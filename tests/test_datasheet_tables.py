@@ -159,7 +159,7 @@ def test_separation_takes_the_smaller_case(tmp_path, first, second):
 
 def test_read_level_from_the_separation_runs(tmp_path):
     text = tables.read_level_section(separation_run(tmp_path, 6.3, 9.7))
-    assert text.endswith("   * - fs_hot\n     - 1.0003\n     - 53.5 to 54.1")
+    assert text.endswith("   * - fs_hot\n     - 1.000\n     - 53.5 to 54.1")
 
 
 def test_separation_missing_corner_fails(tmp_path):
@@ -192,6 +192,7 @@ def test_model_not_yet_run():
     text = tables.model_section(None)
     assert text.count("not yet run") == 1 + len(tables.MODEL_FIGURES) * len(CORNERS)
     assert "(ber_log10)" in text and "(read_level_v)" in text
+    assert "datasheet_ber.png" not in text
 
 
 def test_model_figures_where_they_exist(tmp_path):
@@ -200,6 +201,7 @@ def test_model_figures_where_they_exist(tmp_path):
     assert "   * - separation against the transistor read path (sep_error_pct)\n     - %\n     - 3.2\n" \
            "     - not yet run\n" in text
     assert "     - -9.1\n" in text
+    assert ".. figure:: datasheet_ber.png" in text
 
 
 NETLIST = """** sch_path: cell.sch

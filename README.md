@@ -162,7 +162,8 @@ Debian packages it uses and calls `make test`.
 `make model` is not built yet and stops with an error. `make datasheet`
 draws its plots with Debian's matplotlib (`apt-get install
 python3-matplotlib`, for `/usr/bin/python3`, which `DOC_PYTHON` names), and
-takes about 23 minutes on two cores from a fresh clone (section 6).
+takes about 26 minutes with two simulations at a time when it has to run
+the separation and offset benches itself (section 6).
 
 ## 4. Tools
 
@@ -203,6 +204,14 @@ minutes and 117.6 CPU-minutes while one other simulation shared the
 machine; commit 316eb1c took 16 minutes and 108.2 CPU-minutes on eight
 cores alone.
 
+The energy bench's entry and exit measures and the waveform files of the
+write, stress and energy benches cost no measurable time: the energy bench
+at tt took 2.49 CPU-minutes of `signoff sim` before and after them, the write
+bench at tt 27.9 and 26.5 s, and the stress bench at ff_hot 28.3 and 27.6 s,
+each on 2026-12-21 with the same figures. `make datasheet` ran on 2026-12-21
+from 11:21 to 11:47 UTC with no whole run present, while other simulations
+shared the machine.
+
 The following table gives the CPU time of single runs. The entries marked
 CI were read every 4 s from the ngspice processes of the two-core run of
 commit 9e9f96e (the last reading of each process, so up to 4 s short); the
@@ -224,6 +233,7 @@ other runs shared the machine.
 | idle, each corner | 0.4 to 0.5 min, CI | 5 min |
 | power_cycle, each corner | 0.3 to 0.4 min, CI | 5 min |
 | write and stress, one corner each | 0.2 to 0.3 min, CI | 5 min |
+| `make datasheet` without a whole run | 25.5 min of wall time and 43.1 CPU-minutes, two simulations at a time | none |
 
 The macro holds about 2,800 transistors and 288 junctions, and each Newton
 iteration of the whole macro takes about 30 ms, two thirds of it in device
