@@ -1205,8 +1205,9 @@ as a read.
 ~~~~~~~~~~~~~~~~~~~
 
 The standby current from VDD, VDDH and V_b, without the I_rd input, is
-33.9 uA at least and 55.4 uA at ff_hot, against 100 uA (idle bench, run D,
-section 4.2). The I_rd input adds its 30 uA. The idle bench ramps every
+33.9 uA at least and 55.4 uA at ff_hot, against 100 uA (idle bench of run D
+on the whole macro, with the read core extracted and the other blocks from
+their schematics, section 4.2). The I_rd input adds its 30 uA. The idle bench ramps every
 supply from zero without an operating point, because a DC operating point
 leaves the output latches metastable (design notes, 1.13).
 
@@ -1258,6 +1259,8 @@ The following items are open or not covered, each with its best figure.
      - Not drawn, and simulated from schematics with estimated wire loads
    * - Boot read energy
      - Computed from entry, reads in a burst and exit at tt, not simulated as one sequence
+   * - Energy at the other corners
+     - Not run, because the specification states the read energy at tt
    * - Noise in transient
      - ngspice devices are silent in transient, and noise enters only through the model's .noise estimate
    * - CPU time of one CI run
