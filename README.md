@@ -117,8 +117,8 @@ Two rows stay open in `signoff/pending` after three recorded attempts each:
 nfet_01v8_stress (design notes, section 5.1) and read_tracking (design notes,
 section 1.14). The disturb current at read-mode exit, which the disturb row
 does not cover, reaches 109 uA at ff_hot and is listed there as well. The
-model, the datasheet and the planted fault that moves a figure of the model
-are not built yet and stand there too, with the CI budget of 100 CPU-minutes,
+model, the logic's flow as a bench and two planted faults are
+not built yet and stand there too, with the CI budget of 100 CPU-minutes,
 which the run misses (section 6), and the sl edge rate of a write, which
 is faster than the edge rule (design review, V5).
 
@@ -157,19 +157,23 @@ Debian packages it uses and calls `make test`.
 | `make core` | Draws the read core with Magic, runs `signoff run signoff/jewra_core.toml` (DRC, LVS, extraction and the core's own row), runs the read bench at typical with the extracted core in the array, and redraws `doc/read_core_layout.png` |
 | `make crossings` | The shortest bench of each block at the three crossing corners |
 | `make model` | Runs the model bench at every corner (block simulations, model fit and the transistor read path) and prints its agreement and bit-error rates |
+| `make datasheet` | Runs the write bench at tt, the stress bench at ff_hot and the energy bench at tt into `build/datasheet`, the model bench at every corner, and the separation and offset benches at every corner unless the last whole run in `build/signoff/jewra` holds them, then redraws the plots and refills the tables of `doc/datasheet.rst` |
 | `make test` | Runs the Python tests and `signoff run` on both configurations in `signoff/` |
 
-`make datasheet` is not built yet and stops with an error.
+`make datasheet` draws its plots with Debian's matplotlib (`apt-get install
+python3-matplotlib`, for `/usr/bin/python3`, which `DOC_PYTHON` names), and
+takes about 26 minutes with two simulations at a time when it has to run
+the separation and offset benches itself (section 6).
 
 ## 4. Tools
 
 The project needs, on the PATH: `signoff`, ngspice 45 with d_cosim and
 Icarus Verilog's libvvp, OpenVAF (`openvaf`, for the compiled junction),
 xschem, Magic and Netgen (the read core), Icarus Verilog 13, Python 3 with
-pytest and numpy, and the SKY130 PDK under `PDK_ROOT` (sky130A). `make core`
-draws its picture with a Python that has the `klayout` module
-(`PYTHON_EXE`). The OpenROAD flow scripts under `FLOW_HOME` serve the
-sequencer's flow script.
+pytest and numpy, and the SKY130 PDK under `PDK_ROOT` (sky130A). The
+datasheet plots need matplotlib in `/usr/bin/python3`. `make core` draws its
+picture with a Python that has the `klayout` module (`PYTHON_EXE`). The
+OpenROAD flow scripts under `FLOW_HOME` serve the sequencer's flow script.
 
 ## 5. Repository
 
@@ -183,7 +187,7 @@ sequencer's flow script.
 | `layout/` | Magic Tcl script of the read core |
 | `flow/` | The stock OpenROAD flow on the sequencer |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes, the results-table and layout-picture generators, and the layout picture |
+| `doc/` | Datasheet (`datasheet.rst`) with its plot and table generators and their plots, design review, design notes, the results-table and layout-picture generators, and the layout picture |
 | `tests/` | Python tests, test inputs in `tests/cases/` |
 
 ## 6. Run times
@@ -200,6 +204,14 @@ machine: commit 9e9f96e, whose read bench still held nominal junctions, took
 minutes and 117.6 CPU-minutes while one other simulation shared the
 machine; commit 316eb1c took 16 minutes and 108.2 CPU-minutes on eight
 cores alone.
+
+The energy bench's entry and exit measures and the waveform files of the
+write, stress and energy benches cost no measurable time: the energy bench
+at tt took 2.49 CPU-minutes of `signoff sim` before and after them, the write
+bench at tt 27.9 and 26.5 s, and the stress bench at ff_hot 28.3 and 27.6 s,
+each on 2026-12-21 with the same figures. `make datasheet` ran on 2026-12-21
+from 11:21 to 11:47 UTC with no whole run present, while other simulations
+shared the machine.
 
 The following table gives the CPU time of single runs. The entries marked
 CI were read every 4 s from the ngspice processes of the two-core run of
@@ -222,6 +234,7 @@ other runs shared the machine.
 | idle, each corner | 0.4 to 0.5 min, CI | 5 min |
 | power_cycle, each corner | 0.3 to 0.4 min, CI | 5 min |
 | write and stress, one corner each | 0.2 to 0.3 min, CI | 5 min |
+| `make datasheet` without a whole run | 25.5 min of wall time and 43.1 CPU-minutes, two simulations at a time | none |
 
 The sequencer's flow bench (`signoff sim signoff/jewra.toml flow`, which
 runs `flow/run_flow.sh` with NUM_CORES 2, 2026-12-21) took 4.8 minutes of
