@@ -67,6 +67,17 @@ def footer(figure, text):
                 fontsize=6, color="0.4")
 
 
+def finish(figure, axes, source, path, legend=None, bottom=0.03):
+    for axis in axes:
+        if legend is not None:
+            axis.legend(fontsize=6, **legend)
+        axis.grid(True, lw=0.3)
+        axis.tick_params(labelsize=7)
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    footer(figure, source)
+    save(figure, path)
+
+
 def save(figure, path):
     # A 64-colour palette keeps each plot near a third of its RGBA size.
     buffer = io.BytesIO()
@@ -133,13 +144,8 @@ def timing_plot(write_run, read_run, path):
     column[2].set_ylabel("V")
     column[2].set_xlabel("time, ns")
 
-    for axis in axes.flat:
-        axis.legend(fontsize=6, loc="best", ncol=2)
-        axis.grid(True, lw=0.3)
-        axis.tick_params(labelsize=7)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    footer(figure, f"write bench in {write_run}, energy bench in {read_run}")
-    save(figure, path)
+    finish(figure, axes.flat, f"write bench in {write_run}, energy bench in {read_run}", path,
+           legend={"loc": "best", "ncol": 2}, bottom=0.02)
 
 
 # ----------------------------------------------------------------------------
@@ -173,13 +179,8 @@ def stress_plot(stress_run, path):
         axes[1].plot(time, wave[name], lw=1, label=label)
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time, ns")
-    for axis in axes:
-        axis.legend(fontsize=6, loc="upper right")
-        axis.grid(True, lw=0.3)
-        axis.tick_params(labelsize=7)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    footer(figure, f"stress bench in {stress_run}")
-    save(figure, path)
+    finish(figure, axes, f"stress bench in {stress_run}", path,
+           legend={"loc": "upper right"}, bottom=0.02)
 
 
 # ----------------------------------------------------------------------------
@@ -209,12 +210,8 @@ def separation_plot(separation_run, path):
     axis.set_ylabel("cell against reference current, uA")
     axis.set_title("Separation by corner, R_P at +-3 sigma, 16 columns", fontsize=9)
     axis.set_ylim(bottom=0)
-    axis.legend(fontsize=6, loc="lower right")
-    axis.grid(True, lw=0.3)
-    axis.tick_params(labelsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, f"separation bench in {separation_run}")
-    save(figure, path)
+    finish(figure, [axis], f"separation bench in {separation_run}", path,
+           legend={"loc": "lower right"})
 
 
 def offset_plot(offset_run, path):
@@ -237,11 +234,7 @@ def offset_plot(offset_run, path):
     axis.set_ylabel("offset over the corner's worst separation")
     axis.set_title(f"Read-path offset, fixed-seed mismatch (sigma limit {OFFSET_SIGMA_LIMIT}, "
                    "mean +-3 sigma in red)", fontsize=9)
-    axis.grid(True, lw=0.3)
-    axis.tick_params(labelsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, f"offset bench in {offset_run}")
-    save(figure, path)
+    finish(figure, [axis], f"offset bench in {offset_run}", path)
 
 
 def model_plot(model_run, path):
@@ -264,12 +257,8 @@ def model_plot(model_run, path):
     axis.set_xticks(range(len(corners)), corners)
     axis.set_ylabel("log10 of bit-error rate")
     axis.set_title("Model bit-error rate by corner", fontsize=9)
-    axis.legend(fontsize=6, loc="lower right")
-    axis.grid(True, lw=0.3)
-    axis.tick_params(labelsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, f"model bench in {model_run}")
-    save(figure, path)
+    finish(figure, [axis], f"model bench in {model_run}", path,
+           legend={"loc": "lower right"})
     return path
 
 

@@ -24,6 +24,7 @@ import statistics
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import results_table  # noqa: E402
 import run_files  # noqa: E402
 
 GENERATOR = "doc/datasheet_tables.py"
@@ -133,12 +134,7 @@ def markdown_cells(line):
 
 def electrical(whole):
     whole = pathlib.Path(whole)
-    table = (whole / "spec" / "table.md").read_text()
-    report = json.loads((whole / "report.json").read_text())
-    verdict = report["verdict"]
-    lines = [line for line in table.splitlines() if line.startswith("|")]
-    if len(lines) < 3 or not lines[1].startswith("|---"):
-        raise ValueError(f"{whole}/spec/table.md holds no table")
+    lines, verdict, _ = results_table.read_run(whole)
     header = markdown_cells(lines[0])
     rows = [markdown_cells(line) for line in lines[2:]]
     if any(len(row) != len(header) for row in rows):
