@@ -625,9 +625,9 @@ with its cause and the fix that is now in the design.
 
 5.2 Cell current against I_rd
    The 2 % rule of the review (R2) is the row read_tracking. With the drawn
-   core it is met at tt (1.71 %) and missed at the other four corners, up to
-   6.53 % at ss_cold (whole sign-off run of the README, section 2). Entry
-   1.14 gives the three attempts.
+   core it is met at tt (1.42 %) and missed at the other four corners, up to
+   6.34 % at ss_cold (run E, the whole sign-off run of the README, section
+   2). Entry 1.14 gives the three attempts.
 
 6. Layout
 ---------

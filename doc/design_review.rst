@@ -24,10 +24,11 @@ table is the README's, section 2. Against run B it moved only read access
 corner, 7.2518 against 7.2448 ns at tt) and the read energy (69.669 against
 69.68 pJ); every other figure of the table is the same. Run D is `.ci/run` on
 a clean clone of commit 6d0270e, held to two cores, after the read bench
-moved to the corner's worst junctions (design notes, section 1.17); its
-table is the README's, section 2. Against run C it moved only read access,
-to 8.0228 ns at ss_cold, 7.0591 ns at the fastest corner and 7.2843 ns at
-tt.
+moved to the corner's worst junctions (design notes, section 1.17).
+Run E is `.ci/run` on a clean clone of commit 3ecc1b7, held to two cores,
+with the model and flow benches, the slower sl edge of the write driver
+(design notes, section 2.11) and the slower rsl fall of the row driver at
+read-mode exit (section 2.9). Its table is the README's, section 2.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +112,7 @@ tt.
      - moderate
      - One DC operating point and a short latch transient search per offset
        sample, func_typ limited to 45 minutes, 150 core-minutes in all.
-     - CI run time, recorded in the README. Run A took 45 min of wall time and 269 CPU-minutes on 8 cores and ended at func_typ's 45-minute time-out, so the 150 core-minute budget is missed. Run B took 30 minutes and 157.8 CPU-minutes on 8 cores. Run C, held to two cores, took 53 minutes and 104.3 CPU-minutes, and run D 58 minutes and 112.9 CPU-minutes, within CI's 120 minutes and over the budget of 100 CPU-minutes, which stays missed; func_typ took 16.2 CPU-minutes against 25. The times and what was tried are in the README, section 6, and the design notes, sections 4.8 to 4.16.
+     - CI run time, recorded in the README. Run A took 45 min of wall time and 269 CPU-minutes on 8 cores and ended at func_typ's 45-minute time-out, so the 150 core-minute budget is missed. Run B took 30 minutes and 157.8 CPU-minutes on 8 cores. Run C, held to two cores, took 53 minutes and 104.3 CPU-minutes, run D 58 minutes and 112.9 CPU-minutes, and run E, with the model and flow benches added, 61 minutes and 117.4 CPU-minutes, within CI's 120 minutes and over the budget of 100 CPU-minutes, which stays missed; func_typ took 16.2 CPU-minutes against 25. The times and what was tried are in the README, section 6, and the design notes, sections 4.8 to 4.16.
    * - C1
      - Power-up with VDDH up and VDD rising can leave a word line and the
        write drivers on before reset acts, so a stored word is lost.

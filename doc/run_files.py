@@ -56,13 +56,19 @@ def corner_of(run):
 
 
 def bench_logs(folder, bench):
-    """run.log of every run of a bench, as run name -> path, in name order."""
+    """Log of every run of a bench, as run name -> path, in name order: run.log
+    of a deck, or command.log of a command bench."""
     base = pathlib.Path(folder) / "spec" / bench
     if not base.is_dir():
         raise FileNotFoundError(f"{base} holds no runs")
-    logs = {path.parent.name: path for path in sorted(base.glob("*/run.log"))}
+    logs = {}
+    for run in sorted(path for path in base.iterdir() if path.is_dir()):
+        for name in ("run.log", "command.log"):
+            if (run / name).is_file():
+                logs[run.name] = run / name
+                break
     if not logs:
-        raise FileNotFoundError(f"{base} holds no run.log")
+        raise FileNotFoundError(f"{base} holds no run.log or command.log")
     return logs
 
 

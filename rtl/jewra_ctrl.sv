@@ -216,8 +216,7 @@ module jewra_ctrl (
         start_access <= entry2 | (access1 & taken & ~we);
     end
 
-    // wdata has a synchronous reset, so that it maps onto enable flip-flops
-    // and keeps the hold multiplexer off its data path.
+    // wdata has a synchronous reset and holds its value between writes
     always_ff @(posedge clk) begin
         if (!reset_n)
             wdata <= '0;

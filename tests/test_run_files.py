@@ -103,6 +103,15 @@ def test_bench_without_runs_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # values.csv
 # ----------------------------------------------------------------------------
+def test_command_bench_log_read_by_corner(tmp_path):
+    for run, value in (("tt", "-8.5"), ("sf_cold", "-6.4")):
+        path = tmp_path / "spec" / "model" / run / "command.log"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"sep_ua = 6.3\nber_log10 = {value}\n")
+    found = run_files.corner_figures(tmp_path, "model", "ber_log10")
+    assert found == {"tt": [("tt", -8.5)], "sf_cold": [("sf_cold", -6.4)]}
+
+
 def test_values_by_corner(tmp_path):
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "values.csv").write_text(

@@ -60,9 +60,10 @@ drives every logic input except `en`, and takes `en` itself as well.
 
 The tables below are written by `doc/results_table.py` from the
 `spec/table.md` of the last whole sign-off run of each configuration, and
-name that run. That run was `.ci/run` on a clean clone of commit 6d0270e,
-held to two cores (section 6). Later commits changed only documentation and
-the pending list. The read core
+name that run. That run was `.ci/run` on a clean clone of commit 3ecc1b7,
+held to two cores (section 6), and is run E of the design review. Later
+commits changed only the datasheet's generators and the documentation. The
+read core
 (storage rows 0 and 1, the reference pair and the sense amplifier) is drawn,
 and every bench of the macro simulates its capacitance-only extraction. The
 other blocks are simulated from their schematics with estimated wire loads,
@@ -70,31 +71,33 @@ which signoff reports as "on the schematic".
 
 <!-- results begin jewra -->
 
-Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 10:36 UTC, verdict OPEN.
+Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 13:04 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read back in all 16 words | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | checkerboard and inverse written and read back in four words | at least 128 | 128 | bits | tt | 128 | 128 | met on the schematic |
-| word-line enable to latched data, extracted core in the array | at most 10 | 8.0228 | ns | ss_cold | 7.0591 | 8.0228 | met on the schematic |
-| cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 4.9558 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 4.9558 | 11.999 | met on the schematic |
-| read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 | 0.21414 |  | ss_cold, sigma of 30 samples | 0.15104 | 0.21414 | met on the schematic |
-| junction read current, storage and reference cells, both states | at most 40 | 31.082 | uA | ff_hot | 31.082 | 31.082 | met on the schematic |
-| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 69.669 | pJ | tt | 69.669 | 69.669 | met on the schematic |
-| junction current, each direction from its starting state, 3.0 V word line | at least 240 | 266.45 | uA | ss_cold | 266.45 | 266.45 | met on the schematic |
-| largest voltage across any nfet_01v8 terminal pair during writes | at most 1.98 | 2.1979 | V | ff_hot | 2.1979 | 2.1979 | missed on the schematic |
-| model current separation against the transistor read path at the same corner | at most 15 |  | % |  |  |  | not measured |
+| word-line enable to latched data, extracted core in the array | at most 10 | 8.026 | ns | ss_cold | 7.055 | 8.026 | met on the schematic |
+| cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 4.9567 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 4.9567 | 12.031 | met on the schematic |
+| read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 | 0.22653 |  | ss_cold, sigma of 30 samples | 0.16635 | 0.22653 | met on the schematic |
+| junction read current, storage and reference cells, both states | at most 40 | 30.912 | uA | ff_hot | 30.912 | 30.912 | met on the schematic |
+| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 69.432 | pJ | tt | 69.432 | 69.432 | met on the schematic |
+| junction current, each direction from its starting state, 3.0 V word line | at least 240 | 254.68 | uA | ss_cold | 254.68 | 254.68 | met on the schematic |
+| largest voltage across any nfet_01v8 terminal pair during writes | at most 1.98 | 2.198 | V | ff_hot | 2.198 | 2.198 | missed on the schematic |
+| model current separation against the transistor read path at the same corner | at most 15 | 0.61407 | % | fs_hot | 0.15844 | 0.61407 | met on the schematic |
 | self-checking bench of the logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs not at 0 or 1 after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| routing and DRC violations of the logic in the stock flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners, 400 MHz, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| word-line enable to latched data after extraction, at typical | at most 6 | 7.2843 | ns | tt | 7.2843 | 7.2843 | missed on the schematic (stretch) |
-| log10 of the model bit-error rate | at most -6 |  |  |  |  |  | not measured (stretch) |
-| mean read-path offset plus and minus three sigma, over that corner's worst separation | at least -1, at most 1 | -0.65168 |  | ss_cold, 3sigma of 30 samples | -0.65168 | 0.63318 | met on the schematic |
-| settled junction read current against I_rd, storage and reference cells, both states | at most 2 | 6.5316 | % | ss_cold | 1.7059 | 6.5316 | missed on the schematic |
-| standby current of the macro from VDD, VDDH and V_b, without the I_rd input | at most 100 | 55.423 | uA | ff_hot | 33.879 | 55.423 | met on the schematic |
-| largest current of a junction not being written, in writes of both data and at read-mode entry | at most 100 | 91.245 | uA | ff_hot | 55.762 | 91.245 | met on the schematic |
+| routing and DRC violations of the logic in the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners, 400 MHz, 5% derate | at least 0 | 0.037 | ns | tt | 0.037 | 0.037 | met |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.095 | ns | tt | 0.095 | 0.095 | met |
+| word-line enable to latched data after extraction, at typical | at most 6 | 7.2773 | ns | tt | 7.2773 | 7.2773 | missed on the schematic (stretch) |
+| log10 of the model bit-error rate | at most -6 | -6.4081 |  | sf_cold | -10.444 | -6.4081 | met on the schematic (stretch) |
+| mean read-path offset plus and minus three sigma, over that corner's worst separation | at least -1, at most 1 | -0.69253 |  | ss_cold, 3sigma of 30 samples | -0.69253 | 0.66665 | met on the schematic |
+| settled junction read current against I_rd, storage and reference cells, both states | at most 2 | 6.3443 | % | ss_cold | 1.422 | 6.3443 | missed on the schematic |
+| fastest 20 to 80 % edge of bl and sl at the write driver, in writes of both data | at most 1.25 | 1.2233 | V/ns | ff_hot | 1.2233 | 1.2233 | met on the schematic |
+| model separation of cell and reference current, both states, R_P at +-3 sigma, the specification's separation limit | at least 4 | 4.9767 | uA | fs_hot | 4.9767 | 7.6913 | met on the schematic |
+| standby current of the macro from VDD, VDDH and V_b, without the I_rd input | at most 100 | 55.424 | uA | ff_hot | 33.862 | 55.424 | met on the schematic |
+| largest current of a junction not being written or read, in writes of both data, read-mode entry, an access and read-mode exit | at most 100 | 91.242 | uA | ff_hot | 55.759 | 91.242 | met on the schematic |
 | junctions that change state over power-down and power-up in both supply orders, with a write stuck on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | sequencer outputs active while en is low, or released before two clock edges, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 
@@ -105,45 +108,47 @@ Magic, LVS through Magic and Netgen, and one row on the core alone.
 
 <!-- results begin jewra_core -->
 
-Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 10:37 UTC, verdict PASS.
+Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 13:04 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| drawn read core alone: cell against reference current, both states, R_P at +-3 sigma, the other storage cell holding opposite data | at least 4 | 5.6601 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 5.6601 | 13.932 | met |
+| drawn read core alone: cell against reference current, both states, R_P at +-3 sigma, the other storage cell holding opposite data | at least 4 | 5.6886 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 5.6886 | 14.031 | met |
 
 <!-- results end jewra_core -->
 
 Two rows stay open in `signoff/pending` after three recorded attempts each:
 nfet_01v8_stress (design notes, section 5.1) and read_tracking (design notes,
-section 1.14). The disturb current at read-mode exit, which the disturb row
-does not cover, reaches 109 uA at ff_hot and is listed there as well. The
-model, the logic's flow as a bench and two planted faults are
-not built yet and stand there too, with the CI budget of 100 CPU-minutes,
-which the run misses (section 6), and the sl edge rate of a write, which
-is faster than the edge rule (design review, V5).
+section 1.14). The CI budget of 100 CPU-minutes is missed as well and stands
+there (section 6). Every other row is met. The planted faults are caught: the
+half-width replica of read_bias by read_current, the one-column rsl pull-down
+of the row driver by model_separation, the early sense enable by the logic
+bench (three of three in run E) and the reference drain on rl of the drawn
+core by LVS. `signoff run signoff/jewra.toml --release`, run once on a clean
+clone of the same commit, ends SIGNOFF FAIL on these same two rows and on
+nothing else.
 
 ### 2.1 Crossings
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, with `make crossings`, on the tree of commit
-04d1443. Its benches at the crossings are those of the run above: the clock
-of design notes, section 4.15, changed only the whole-macro benches. The corners are in `benches/crossings/jewra_crossings.toml`, and the
-figures are given in the following table.
+93f423c, whose circuits are those of run E. The corners are in
+`benches/crossings/jewra_crossings.toml`, and the figures are given in the
+following table.
 
-| Crossing | Transistors | Resistors and capacitors | Supplies, temperature | write_current (uA, at least 240) | disturb (uA, at most 100) | read_current (uA, at most 40) | read_tracking (%, at most 2) | power_cycle (at most 0) | idle_current (uA, at most 100) | Systematic trip (uA, offset over separation) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | fast | typical | VDD 1.62 V, VDDH 3.0 V, 105 C | 266.5 | 65.1 | 30.28 | 0.95 | 0 | 44.8 | 0.075 (0.013) |
-| ss_cold_low_rc | slow | low | VDD 1.62 V, VDDH 3.0 V, -40 C | 268.0 | 56.2 | 28.40 | 6.80, missed | 0 | 33.8 | 0.075 (0.012) |
-| ff_hot_high_rc | fast | high | VDD 1.98 V, VDDH 3.6 V, 105 C | 333.1 | 89.8 | 31.11 | 3.71, missed | 0 | 55.5 | 0.125 (0.020) |
+| Crossing | Transistors | Resistors and capacitors | Supplies, temperature | write_current (uA, at least 240) | disturb (uA, at most 100) | edge_rate (V/ns, at most 1.25) | read_current (uA, at most 40) | read_tracking (%, at most 2) | power_cycle (at most 0) | idle_current (uA, at most 100) | Systematic trip (uA, offset over separation) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | fast | typical | VDD 1.62 V, VDDH 3.0 V, 105 C | 266.5 | 65.1 | 0.94 | 30.47 | 1.58 | 0 | 44.8 | 0.025 (0.004) |
+| ss_cold_low_rc | slow | low | VDD 1.62 V, VDDH 3.0 V, -40 C | 268.1 | 56.1 | 0.87 | 28.45 | 6.56, missed | 0 | 33.8 | 0.075 (0.012) |
+| ff_hot_high_rc | fast | high | VDD 1.98 V, VDDH 3.6 V, 105 C | 333.2 | 89.8 | 1.16 | 31.01 | 3.37, missed | 0 | 55.5 | 0.125 (0.020) |
 
 Every block works at the three crossings: each write switched its junction,
 no junction flipped over a power cycle, and no row other than read_tracking
-is missed. read_tracking misses at the two crossings as it does at the
-corners (section 2, and the pending row). The disturb current at read-mode
-exit, which the disturb row does not cover, reached 95.7 uA at ff_hot_low,
-80.9 uA at ss_cold_low_rc and 106.9 uA at ff_hot_high_rc, and stays listed in
-`signoff/pending`. The runs were `make crossings` on 2026-12-21 (06:16 to
-06:39 UTC), one `signoff sim` a bench and crossing.
+is missed. read_tracking misses at two crossings as it does at the corners
+(section 2, and the pending row). The junction current at read-mode exit,
+now part of the disturb row, is 55.1, 33.4 and 55.9 uA at the three
+crossings. The runs were `make crossings` on 2026-12-21 (12:36 to 12:55
+UTC), one `signoff sim` a bench and crossing, and the target exits non-zero
+because read_tracking misses.
 
 ## 3. Use
 
@@ -192,18 +197,17 @@ OpenROAD flow scripts under `FLOW_HOME` serve the sequencer's flow script.
 
 ## 6. Run times
 
-The whole run of section 2 was `.ci/run` on a clean clone of commit 6d0270e,
-held to two cores with `taskset -c 0,1` as on the smallest CI machine. It
-took 58 minutes of wall time and 112.9 CPU-minutes, as `.ci/run` printed
-them (ci_minutes and ci_cpu_minutes), so it stays within the 120-minute
-limit of CI and misses the budget of 100 CPU-minutes by 12.9. func_corners at
-sf_cold also takes a little more than the 5 minutes set for every run but
-func_typ. The same work moves by several percent with the load of the
-machine: commit 9e9f96e, whose read bench still held nominal junctions, took
+The whole run of section 2 (run E) was `.ci/run` on a clean clone of commit
+3ecc1b7, held to two cores with `taskset -c 0,1` as on the smallest CI
+machine, while other runs used the other six cores. It took 61 minutes of
+wall time and 117.4 CPU-minutes, as `.ci/run` printed them (ci_minutes and
+ci_cpu_minutes), so it stays within the 120-minute limit of CI and misses the
+budget of 100 CPU-minutes by 17.4. Against run D (commit 6d0270e, 58 minutes
+and 112.9 CPU-minutes) it adds the model bench and its fault (about 2.5
+CPU-minutes), the flow bench (about 5.5) and the logic fault. The same work
+moves by several percent with the load of the machine: commit 9e9f96e took
 53 minutes and 104.3 CPU-minutes on two cores, and on all eight cores 18
-minutes and 117.6 CPU-minutes while one other simulation shared the
-machine; commit 316eb1c took 16 minutes and 108.2 CPU-minutes on eight
-cores alone.
+minutes and 117.6 CPU-minutes while one other simulation shared the machine.
 
 The energy bench's entry and exit measures and the waveform files of the
 write, stress and energy benches cost no measurable time: the energy bench
@@ -239,12 +243,17 @@ other runs shared the machine.
 The sequencer's flow bench (`signoff sim signoff/jewra.toml flow`, which
 runs `flow/run_flow.sh` with NUM_CORES 2, 2026-12-21) took 4.8 minutes of
 wall time and 5.8 CPU-minutes (329.6 s user and 19.1 s system, from
-`/usr/bin/time -v`) while other runs shared the machine. The flow as it
+`/usr/bin/time -v`) while other runs shared the machine, and 3.9 minutes and
+5.5 CPU-minutes on the merged tree. The flow as it
 stood before design notes, sections 3.8 to 3.10, took 6.7 minutes and 8.5
 CPU-minutes (`flow/run_flow.sh` alone under `/usr/bin/time -v`), most of the
-difference being timing repair in global routing. The bench adds its
-5.8 CPU-minutes to the CI run of section 2. Pin access, which global and detailed routing each run,
-and detailed routing take most of what is left.
+difference being timing repair in global routing. Pin access, which global and detailed routing
+each run, and detailed routing take most of what is left. The model bench
+takes 13.6 to 17.8 s of CPU at each corner (design notes, section 7).
+
+One offset sample took 5.4 s of CPU at tt in a copy of run D's run folder:
+1.1 s to read the kit's models and the netlist, 2.2 s for the four operating
+points and 2.2 s for the nine latch transients of the trip search.
 
 The macro holds about 2,800 transistors and 288 junctions, and each Newton
 iteration of the whole macro takes about 30 ms, two thirds of it in device
