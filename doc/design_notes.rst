@@ -620,8 +620,13 @@ with its cause and the fix that is now in the design.
    separate foot for each line gate (1.990 V), which was rejected because its
    floating foot put 2.215 V across a device that the bench then did not
    probe. These three figures come from the earlier bench, which probed the
-   cells and the drivers' output devices only. The row stays open with its
-   present figure.
+   cells and the drivers' output devices only. A fourth attempt, on the
+   present bench, drew MN17 as an nfet_g5v0d10v5 (W 1 L 0.5), so that rd
+   against vb_on_n is no longer a thin-oxide pair. The worst pair then moved
+   to bl_up_n against bl_up_mid in the bit-line pull-up stack at 2.153 V
+   (``signoff sim signoff/jewra.toml stress --corner ff_hot`` on a copy), so
+   another node of the driver overshoots a rail by about as much. The change
+   was not kept. The row stays open with its present figure.
 
 5.2 Cell current against I_rd
    The 2 % rule of the review (R2) is the row read_tracking. With the drawn
