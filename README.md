@@ -62,7 +62,8 @@ The tables below are written by `doc/results_table.py` from the
 `spec/table.md` of the last whole sign-off run of each configuration, and
 name that run. That run was `.ci/run` on a clean clone of commit 3ecc1b7,
 held to two cores (section 6), and is run E of the design review. Later
-commits changed only the datasheet's generators and the documentation. The
+commits changed only the datasheet's generators, the documentation and one
+comment in the sequencer's RTL. The
 read core
 (storage rows 0 and 1, the reference pair and the sense amplifier) is drawn,
 and every bench of the macro simulates its capacitance-only extraction. The
