@@ -193,8 +193,11 @@ The line levels of each mode are given in the following table.
      - VDD
      - sense amplifier
 
-After every reset the sequencer writes row 16 to all 0 and row 17 to all 1,
-and raises ready only when both writes are done.
+At read-mode exit every idle row's rsl falls over about 1.5 ns, after bl has
+started down, so that the read transistors of the idle rows draw little
+charge through their junctions. After every reset the sequencer writes row
+16 to all 0 and row 17 to all 1, and raises ready only when both writes are
+done.
 
 3.2 Sequences
 ~~~~~~~~~~~~~
@@ -855,6 +858,16 @@ table, with the reason for each size.
      - pfet_01v8_lvt and nfet_01v8_lvt
      - 120/0.35, nf 24, and 10/0.15, nf 2
      - 13 mV or less of drop at 90 uA with only V_b of gate drive
+   * - sl Miller capacitor CSU
+     - write_driver
+     - cap_mim_m3_1
+     - 9.7/9.7
+     - sl rises at 1.22 V/ns at ff_hot, under the edge rule of 1.25 V/ns, while the write of 1 still reaches 255 uA at ss_cold (design notes, 2.11)
+   * - rsl gate resistor R1
+     - wordline_driver, wordline_driver_ref
+     - res_generic_po
+     - 0.5/100
+     - About 10 kOhm, so at read-mode exit MRN turns on over about 1.5 ns and an idle row's junction carries 63 uA or less. A second pull-up of the gate serves the access (design notes, 2.9)
 
 5.2 Every transistor
 ~~~~~~~~~~~~~~~~~~~~

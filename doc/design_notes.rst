@@ -320,7 +320,11 @@ with its cause and the fix that is now in the design.
    write could start. MSS is now W 0.84, and sl falls at 0.32 to 0.50 V/ns.
    The row edge_rate holds the fastest bl or sl edge at ff_hot
    (``signoff sim signoff/jewra.toml disturb --corner X`` and ``write``,
-   every corner). A tail copied from I_rd would make the rate nearly
+   every corner). It holds the 20 to 80 % average, as the rule's "about
+   1.6 ns full swing" reads. The steepest point of the sl edge at ff_hot is
+   1.58 V/ns (run E's disturb deck at ff_hot with the waveform written out,
+   read by a short script), and the unselected junctions carry 3.4 uA in that
+   write of 1. A tail copied from I_rd would make the rate nearly
    independent of the corner. It needs a bias line to every write driver
    and is not done.
 

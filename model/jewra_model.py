@@ -124,6 +124,10 @@ class AccessCharacteristic:
     def current(self, row, x, sl):
         return self.surfaces[row](x, sl)
 
+    def covers(self, row, x):
+        xs = self.surfaces[row].xs
+        return xs[0] <= x <= xs[-1]
+
 
 class ReadCharacteristic:
     """M2 current of each row against gate and source, with the drain
@@ -197,7 +201,11 @@ class Column:
                 high = x
             else:
                 low = x
-        return 0.5 * (low + high)
+        x = 0.5 * (low + high)
+        # bilinear extrapolation past the swept X range is not a characteristic
+        if not self.access.covers(row, x):
+            raise ModelError(f"X of row {row} at {x:.3f} V lies outside the swept access range")
+        return x
 
     def row_current(self, row, x, ohms, drain):
         # I = I_M2(X, V_rsl = R I): bisection, because R gm can exceed 1

@@ -56,6 +56,9 @@ class ConstantAccess:
     def current(self, row, x, sl):
         return 30e-6
 
+    def covers(self, row, x):
+        return True
+
 
 class LinearRead:
     # 100 uA/V a unit above a 0.5 V threshold, no drain dependence
@@ -88,6 +91,24 @@ def test_column_line_drop():
     column.lines["bl_ohm"] = 10.0
     solution = column.solve(model.R_P, model.R_P)
     assert solution["x"][0] == pytest.approx(1.0 - 0.075 - 0.0009, abs=1e-9)
+
+
+def swept_access(low, high):
+    # 30 uA at every X and sl, X swept from low to high, sl at 0 and 10 mV
+    rows = [[x, 30e-6, 30e-6, 30e-6, sl] for sl in (0.0, 0.01) for x in (low, high)]
+    return model.AccessCharacteristic(np.array(rows))
+
+
+def test_x_level_inside_the_sweep():
+    column = model.Column(swept_access(0.8, 0.9), None, None, {})
+    assert column.x_level(0, 5e3, 1.0, 0.0) == pytest.approx(0.85, abs=1e-9)
+
+
+def test_x_level_outside_the_sweep_fails():
+    # 1 V - 30 uA x 2.5 kOhm = 0.925 V, above the swept 0.9 V
+    column = model.Column(swept_access(0.8, 0.9), None, None, {})
+    with pytest.raises(model.ModelError):
+        column.x_level(0, 2.5e3, 1.0, 0.0)
 
 
 def test_agreement_worst_state_in_both_orders():

@@ -165,15 +165,20 @@ echo "trace_end = $&trace_end"
 """
 
 
-def run_fragments(tmp_path, pairs, a, b, c):
+def fragments_output(tmp_path, pairs, a, b, c):
     (tmp_path / "save.spice").write_text(pairs_module.save_fragment(pairs))
     (tmp_path / "pairs.spice").write_text(pairs_module.check_fragment(pairs, 1))
     (tmp_path / "deck.spice").write_text(DECK.format(a=a, b=b, c=c))
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout[-2000:]
-    figure = [line for line in result.stdout.splitlines() if line.startswith("max_pair_v =")]
-    worst = [line for line in result.stdout.splitlines() if line.startswith("worst:")]
+    return result.stdout.splitlines()
+
+
+def run_fragments(tmp_path, pairs, a, b, c):
+    lines = fragments_output(tmp_path, pairs, a, b, c)
+    figure = [line for line in lines if line.startswith("max_pair_v =")]
+    worst = [line for line in lines if line.startswith("worst:")]
     return float(figure[0].split("=")[1]), worst[0].split(":", 1)[1].split()
 
 
@@ -196,11 +201,6 @@ def test_fragments_pick_the_largest_pair(tmp_path, a, b, c, value, pair):
 ])
 def test_fragments_keep_the_worst_pair_trace(tmp_path, a, b, c, trace):
     pairs = [("0", "a"), ("a", "b"), ("b", "c")]
-    (tmp_path / "save.spice").write_text(pairs_module.save_fragment(pairs))
-    (tmp_path / "pairs.spice").write_text(pairs_module.check_fragment(pairs, 1))
-    (tmp_path / "deck.spice").write_text(DECK.format(a=a, b=b, c=c))
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout[-2000:]
-    end = [line for line in result.stdout.splitlines() if line.startswith("trace_end =")]
+    lines = fragments_output(tmp_path, pairs, a, b, c)
+    end = [line for line in lines if line.startswith("trace_end =")]
     assert float(end[0].split("=")[1]) == pytest.approx(trace, rel=1e-3)
