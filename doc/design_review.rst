@@ -28,7 +28,10 @@ moved to the corner's worst junctions (design notes, section 1.17).
 Run E is `.ci/run` on a clean clone of commit 3ecc1b7, held to two cores,
 with the model and flow benches, the slower sl edge of the write driver
 (design notes, section 2.11) and the slower rsl fall of the row driver at
-read-mode exit (section 2.9). Its table is the README's, section 2.
+read-mode exit (section 2.9). Run F is `.ci/run` on a clean clone of
+commit 640ae09, held to two cores, with the read path of the offset and
+model benches in one file. Its figures are those of run E, and its table is
+the README's, section 2.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +115,7 @@ read-mode exit (section 2.9). Its table is the README's, section 2.
      - moderate
      - One DC operating point and a short latch transient search per offset
        sample, func_typ limited to 45 minutes, 150 core-minutes in all.
-     - CI run time, recorded in the README. Run A took 45 min of wall time and 269 CPU-minutes on 8 cores and ended at func_typ's 45-minute time-out, so the 150 core-minute budget is missed. Run B took 30 minutes and 157.8 CPU-minutes on 8 cores. Run C, held to two cores, took 53 minutes and 104.3 CPU-minutes, run D 58 minutes and 112.9 CPU-minutes, and run E, with the model and flow benches added, 61 minutes and 117.4 CPU-minutes, within CI's 120 minutes and over the budget of 100 CPU-minutes, which stays missed; func_typ took 16.2 CPU-minutes against 25. The times and what was tried are in the README, section 6, and the design notes, sections 4.8 to 4.16.
+     - CI run time, recorded in the README. Run A took 45 min of wall time and 269 CPU-minutes on 8 cores and ended at func_typ's 45-minute time-out, so the 150 core-minute budget is missed. Run B took 30 minutes and 157.8 CPU-minutes on 8 cores. Run C, held to two cores, took 53 minutes and 104.3 CPU-minutes, run D 58 minutes and 112.9 CPU-minutes, run E, with the model and flow benches added, 61 minutes and 117.4 CPU-minutes, and run F 58 minutes and 113.1 CPU-minutes, within CI's 120 minutes and over the budget of 100 CPU-minutes, which stays missed; func_typ took 16.2 CPU-minutes against 25. The times and what was tried are in the README, section 6, and the design notes, sections 4.8 to 4.16.
    * - C1
      - Power-up with VDDH up and VDD rising can leave a word line and the
        write drivers on before reset acts, so a stored word is lost.

@@ -60,11 +60,9 @@ drives every logic input except `en`, and takes `en` itself as well.
 
 The tables below are written by `doc/results_table.py` from the
 `spec/table.md` of the last whole sign-off run of each configuration, and
-name that run. That run was `.ci/run` on a clean clone of commit 3ecc1b7,
-held to two cores (section 6), and is run E of the design review. Later
-commits changed only the datasheet's generators, the documentation and one
-comment in the sequencer's RTL. The
-read core
+name that run. That run was `.ci/run` on a clean clone of commit 640ae09,
+held to two cores (section 6), and is run F of the design review. Later
+commits changed only the documentation. The read core
 (storage rows 0 and 1, the reference pair and the sense amplifier) is drawn,
 and every bench of the macro simulates its capacitance-only extraction. The
 other blocks are simulated from their schematics with estimated wire loads,
@@ -72,7 +70,7 @@ which signoff reports as "on the schematic".
 
 <!-- results begin jewra -->
 
-Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 13:04 UTC, verdict OPEN.
+Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 14:14 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +107,7 @@ Magic, LVS through Magic and Netgen, and one row on the core alone.
 
 <!-- results begin jewra_core -->
 
-Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 13:04 UTC, verdict PASS.
+Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 14:14 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -123,16 +121,16 @@ section 1.14). The CI budget of 100 CPU-minutes is missed as well and stands
 there (section 6). Every other row is met. The planted faults are caught: the
 half-width replica of read_bias by read_current, the one-column rsl pull-down
 of the row driver by model_separation, the early sense enable by the logic
-bench (three of three in run E) and the reference drain on rl of the drawn
+bench (three of three in run F) and the reference drain on rl of the drawn
 core by LVS. `signoff run signoff/jewra.toml --release`, run once on a clean
-clone of the same commit, ends SIGNOFF FAIL on these same two rows and on
+clone of commit 3ecc1b7 (run E, whose figures run F repeats exactly), ends SIGNOFF FAIL on these same two rows and on
 nothing else.
 
 ### 2.1 Crossings
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, with `make crossings`, on the tree of commit
-93f423c, whose circuits are those of run E. The corners are in
+93f423c, whose circuits are those of run F. The corners are in
 `benches/crossings/jewra_crossings.toml`, and the figures are given in the
 following table.
 
@@ -198,13 +196,15 @@ OpenROAD flow scripts under `FLOW_HOME` serve the sequencer's flow script.
 
 ## 6. Run times
 
-The whole run of section 2 (run E) was `.ci/run` on a clean clone of commit
-3ecc1b7, held to two cores with `taskset -c 0,1` as on the smallest CI
-machine, while other runs used the other six cores. It took 61 minutes of
-wall time and 117.4 CPU-minutes, as `.ci/run` printed them (ci_minutes and
+The whole run of section 2 (run F) was `.ci/run` on a clean clone of commit
+640ae09, held to two cores with `taskset -c 0,1` as on the smallest CI
+machine, with the other six cores idle. It took 58 minutes of wall time and
+113.1 CPU-minutes, as `.ci/run` printed them (ci_minutes and
 ci_cpu_minutes), so it stays within the 120-minute limit of CI and misses the
-budget of 100 CPU-minutes by 17.4. Against run D (commit 6d0270e, 58 minutes
-and 112.9 CPU-minutes) it adds the model bench and its fault (about 2.5
+budget of 100 CPU-minutes by 13.1. Run E, on commit 3ecc1b7 with the same
+circuits and benches and other runs on the other six cores, took 61 minutes
+and 117.4 CPU-minutes. Against run D (commit 6d0270e, 58 minutes and 112.9
+CPU-minutes) these add the model bench and its fault (about 2.5
 CPU-minutes), the flow bench (about 5.5) and the logic fault. The same work
 moves by several percent with the load of the machine: commit 9e9f96e took
 53 minutes and 104.3 CPU-minutes on two cores, and on all eight cores 18
