@@ -12,6 +12,7 @@ JEWRA model path: transistor read path at the worst junctions
 .param r_cell     = 2.725k
 .param r_ref      = 2.275k
 .param cell_state = 0
+.param vb_level   = 1.0
 
 .include @ROOT@/benches/read_path.spice
 

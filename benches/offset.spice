@@ -7,6 +7,7 @@ JEWRA offset: read-path input offset over the worst separation
 .param r_cell     = 3.75k
 .param r_ref      = 2.5k
 .param cell_state = 0
+.param vb_level   = 1.0
 
 .include $ROOT/benches/read_path.spice
 

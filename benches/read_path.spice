@@ -3,8 +3,9 @@
 * One column's read path with 15 columns of load
 * ============================================================================
 
-* Included by the offset bench and the model bench, which set r_cell, r_ref
-* and cell_state and drive the trip current into rl through Iinject.
+* Included by the offset bench and the model bench, which set r_cell, r_ref,
+* cell_state and the read bias vb_level, and drive the trip current into rl
+* through Iinject.
 .include mtj.spice
 .include ../spice/wire_loads.spice
 
@@ -13,7 +14,7 @@
 * ----------------------------------------------------------------------------
 Vdd    vdd    0 {vdd}
 Vddh   vddh   0 {vddh}
-Vvb    vb_src 0 1.0
+Vvb    vb_src 0 {vb_level}
 Rvb    vb_src vb 10
 Iird   vdd    ird_src 30u
 Rird   ird_src ird 1k
