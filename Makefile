@@ -101,7 +101,7 @@ layout: $(CORE_GDS) $(CORE_LVS)
 
 # Magic exits 0 even when the script stops on an error, so the GDS is removed
 # first and its absence fails the rule.
-$(CORE_GDS): layout/read_core.tcl
+$(CORE_GDS): $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/read_core.tcl > build/layout/read_core.log 2>&1

@@ -75,7 +75,7 @@ Xj1  bl x1  mtj rp=2.5k      rap=5k state0={other_state}
 Xjp  bl xp  mtj rp={ref_rp}  rap=5k state0=0
 Xjap bl xap mtj rp=2.5k      rap=5k state0=1
 
-Xcore rl rlr x0 x1 xp xap sl wl0 wl1 wlp wlap rsl0 rsl1 rslp rslap rd se dout vdd 0 read_core
+Xcore rl rlr x0 x1 xp xap sl wl0 wl1 wlp wlap rsl0 rsl1 rslp rslap rd se dout vdd 0 bl read_core
 Xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
 
 .control

@@ -40,7 +40,7 @@ Vrsl0  rsl0     rslforce 0
 Vrslp  rslp     rslforce 0
 Vrslap rslap    rslforce 0
 
-xcore rl rlr x0 x1 xp xap sl wl0 0 wlp wlap rsl0 vdd rslp rslap on off dout vdd 0 read_core
+xcore rl rlr x0 x1 xp xap sl wl0 0 wlp wlap rsl0 vdd rslp rslap on off dout vdd 0 xforce read_core
 xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
 
 .control

@@ -75,7 +75,7 @@ Rj0  bl x0  {r_cell}
 Rjp  bl xp  2.5k
 Rjap bl xap 5k
 
-xcore rl rlr x0 bl xp xap sl wl 0 wl wl rsl0 vdd rslp rslap on off dout vdd 0 read_core
+xcore rl rlr x0 bl xp xap sl wl 0 wl wl rsl0 vdd rslp rslap on off dout vdd 0 bl read_core
 
 xidle2  bl sl 0 rl vdd 0 storage_cell
 xidle3  bl sl 0 rl vdd 0 storage_cell

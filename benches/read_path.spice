@@ -83,7 +83,7 @@ xj1  bl x1  mtj rp=2.5k rap=5k state0={1 - cell_state}
 xjp  bl xp  mtj rp={r_ref} rap=5k state0=0
 xjap bl xap mtj rp=2.5k rap=5k state0=1
 
-xcore rl rlr x0 x1 xp xap sl wl0 0 wlp wlap rsl0 vdd rslp rslap on se dout vdd 0 read_core
+xcore rl rlr x0 x1 xp xap sl wl0 0 wlp wlap rsl0 vdd rslp rslap on se dout vdd 0 bl read_core
 xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------

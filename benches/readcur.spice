@@ -71,7 +71,7 @@ xj1  bl x1  mtj rp=2.5k rap=5k state0=1
 xjp  bl xp  mtj rp=2.5k rap=5k state0=0
 xjap bl xap mtj rp=2.5k rap=5k state0=1
 
-xcore rl rlr x0 x1 xp xap sl wl0 wl1 wlp wlap rsl0 rsl1 rslp rslap rd se dout vdd 0 read_core
+xcore rl rlr x0 x1 xp xap sl wl0 wl1 wlp wlap rsl0 rsl1 rslp rslap rd se dout vdd 0 bl read_core
 Crl  rl  0 60f
 Crlr rlr 0 60f
 xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1

@@ -5,5 +5,5 @@
 # Sourced by the tile scripts, which draw each tile to exactly this size, and
 # read by spice/netlist_levels.py for the estimated wire loads.
 
-set column_pitch 8.0
-set row_pitch    6.0
+set column_pitch 8.3
+set row_pitch    7.1
