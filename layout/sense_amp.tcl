@@ -42,7 +42,7 @@ set ring_low   [expr {$link_low - 0.62}]
 set well_low   [expr {$ring_low - 0.385}]
 set row_top    [expr {$well_low - 0.55}]
 set row_low    [expr {$row_top - 2.72}]
-set latch_top  [expr {$row_low - 0.62}]
+set latch_top  [expr {$row_low - 1.2}]
 
 # Mirror stack: 34 fingers of W 4, L 2 at a 2.29 um pitch, strip 0 at the top
 set mirror_fingers 34
@@ -172,8 +172,19 @@ foreach side {-1 1} {
     rect metal2 [at [expr {$side * 2.22}]] $stack_top [at [expr {$side * 1.92}]] 0
 }
 rect metal2 [at -0.6] [expr {$switch_low - 0.64}] [at 0.6] [expr {$switch_top + 0.64}]
+
+# out_cell and out_ref pass the control inverters on metal4, clear of the
+# cells' inputs and outputs, and come back to metal2 above the latch
+set out_high [expr {$row_top + 0.2}]
+set out_low  [expr {$row_low - 0.82}]
 foreach side {-1 1} {
-    rect metal2 [at [expr {$side * 1.2}]] $latch_top [at [expr {$side * 0.9}]] [expr {$stack_top + 0.2}]
+    rect metal2 [at [expr {$side * 1.2}]] $out_high [at [expr {$side * 0.9}]] [expr {$stack_top + 0.2}]
+    rect metal2 [at [expr {$side * 1.2}]] $latch_top [at [expr {$side * 0.9}]] $out_low
+    foreach y [list $out_high $out_low] {
+        rect metal2 [at [expr {$side * 0.61}]] [expr {$y - 0.185}] [at [expr {$side * 1.2}]] [expr {$y + 0.185}]
+        stack [at [expr {$side * 0.75}]] $y 2 4 h
+    }
+    rect metal4 [at [expr {$side * 0.55}]] $out_low [at [expr {$side * 0.85}]] $out_high
 }
 
 # ----------------------------------------------------------------------------
@@ -202,7 +213,7 @@ foreach offset {-3.0 3.0} {
 
 # rd_n: output of x1 up to the metal4 line
 stack $axis [expr {$row_low + 0.75}] 0 4 h
-rect metal4 [at -0.3] [expr {$row_low + 0.6}] [at 0.3] [expr {$clamp_pad + 0.2}]
+rect metal4 [at -0.15] [expr {$row_low + 0.6}] [at 0.15] [expr {$clamp_pad + 0.2}]
 
 # rd and se: full-width metal3 lines, taken down beside the cells and led to
 # the inputs on metal1
@@ -221,9 +232,12 @@ foreach {pin_x drop_x line_y} [list [at -0.4] [at -2.4] $rd_y [at 1.44] [at 2.4]
     via via2 $drop_x $line_y h
 }
 
-# se_n: output of x2 down to the latch
+# se_n: output of x2 down to the latch, with a mirrored line on the left
+# that the latch joins to it
 stack [at 1.84] [expr {$row_low + 0.75}] 0 2
-rect metal2 [at 1.69] $latch_top [at 1.99] [expr {$row_low + 0.75}]
+foreach side {-1 1} {
+    rect metal2 [at [expr {$side * 1.69}]] $latch_top [at [expr {$side * 1.99}]] [expr {$row_low + 0.91}]
+}
 
 # ----------------------------------------------------------------------------
 # Latch and output
@@ -231,7 +245,7 @@ rect metal2 [at 1.69] $latch_top [at 1.99] [expr {$row_low + 0.75}]
 # The latch pair MN1/MN2, its resets MR1/MR2 and the NOR output latch
 # x3/x4, in a cell of their own. Its top edge takes out_cell and out_ref on
 # metal2 at -1.05 and 1.05 um from the centre line and se_n on metal2 at
-# 1.84 um. Its ground reaches the substrate ring's metal1 at both sides,
+# -1.84 and 1.84 um. Its ground reaches the substrate ring's metal1 at both sides,
 # its metal3 rails carry vdd and vss across it, and the vdd straps of the
 # assembly cross it on metal2 at -3.0 and 3.0 um. dout leaves on metal2 at
 # the centre of its bottom edge.
@@ -255,36 +269,40 @@ foreach side {-1 1} {
     rect metal2 [at [expr {$side * 1.2}]] -0.6 [at [expr {$side * 0.2}]] -0.3
     rect metal2 [at [expr {$side * 0.5}]] [expr {$nor_low + 1.07}] [at [expr {$side * 0.2}]] -0.3
 }
+
+# se_n splits into two mirrored lines at the top, so that its edges reach
+# both outputs alike
 rect metal2 [at 1.69] [expr {$reset_y - 1.0}] [at 1.99] 0
+rect metal2 [at -1.99] [expr {$reset_y - 1.0}] [at -1.69] 0
+rect metal3 [at -2.0] -0.765 [at 2.0] -0.435
+foreach side {-1 1} { via via2 [at [expr {$side * 1.84}]] -0.6 h }
 
 # Latch pair: dummy, MN1, MN2, MN2, MN1, dummy, one finger of W 2, L 1
 # each, turned so that the gate runs across the column. Drains are the
 # upper strips, sources the lower. Each gate meets the other side's output
-# line on metal1 over its own channel.
+# line on metal1 over its own channel. The upper dummy has its gate contact
+# on the left and the lower one on the right, so both outputs see one.
 set order {dummy MN1 MN2 MN2 MN1 dummy}
 for {set k 0} {$k < 6} {incr k} {
     set kind [lindex $order $k]
     set y [expr {$unit_first - $k * $unit_pitch}]
-    set side [expr {$kind eq "MN2" ? -1 : 1}]
+    set side [expr {$kind eq "MN2" || $k == 0 ? -1 : 1}]
     device sky130_fd_pr__nfet_01v8 mn_$k $axis $y 2 1 1 [expr {$side > 0 ? "top" : "bottom"}] 1
     set drain  [expr {$y + 0.645}]
     set source [expr {$y - 0.645}]
+    set far [expr {$side > 0 ? 0 : $right}]
     if {$kind eq "dummy"} {
-        rect metal1 [at 0.57] [expr {$y - 0.13}] [at 1.39] [expr {$y + 0.13}]
-        rect metal1 [at 0.57] $source [at 0.83] $y
+        rect metal1 [at [expr {$side * 0.57}]] [expr {$y - 0.13}] [at [expr {$side * 1.39}]] [expr {$y + 0.13}]
+        rect metal1 [at [expr {$side * 0.57}]] $source [at [expr {$side * 0.83}]] $y
         foreach strip [list $drain $source] {
-            rect metal1 0 [expr {$strip - 0.115}] [at -1.0] [expr {$strip + 0.115}]
+            rect metal1 $far [expr {$strip - 0.115}] [at [expr {-$side * 1.0}]] [expr {$strip + 0.115}]
         }
         continue
     }
     rect metal1 [at [expr {$side * 0.22}]] [expr {$y - 0.13}] [at [expr {$side * 1.39}]] [expr {$y + 0.13}]
     via via1 [at [expr {$side * 0.35}]] $y h
     via via1 [at [expr {-$side * 0.35}]] $drain h
-    if {$side > 0} {
-        rect metal1 0 [expr {$source - 0.115}] [at -1.0] [expr {$source + 0.115}]
-    } else {
-        rect metal1 [at 1.0] [expr {$source - 0.115}] $right [expr {$source + 0.115}]
-    }
+    rect metal1 $far [expr {$source - 0.115}] [at [expr {-$side * 1.0}]] [expr {$source + 0.115}]
 }
 
 # Resets under the output lines, sources up to the lower dummy, gates on a
@@ -297,8 +315,8 @@ foreach {name side} {mr1 -1 mr2 1} {
     rect metal1 [expr {$x - 0.115}] [expr {$reset_y + 0.4}] [expr {$x + 0.115}] $dummy_source
 }
 set reset_bar [expr {$reset_y - 0.775}]
-rect metal1 [at -0.715] [expr {$reset_bar - 0.13}] [at 2.0] [expr {$reset_bar + 0.13}]
-via via1 [at 1.84] $reset_bar h
+rect metal1 [at -2.0] [expr {$reset_bar - 0.13}] [at 2.0] [expr {$reset_bar + 0.13}]
+foreach side {-1 1} { via via1 [at [expr {$side * 1.84}]] $reset_bar h }
 
 # Output latch: x3 and a mirrored x4 around a tap cell. Pins from the
 # kit's LEF, each taken through an mcon onto its own local interconnect.
