@@ -87,10 +87,12 @@ via via3 $axis $clamp_pad h
 # ----------------------------------------------------------------------------
 # Well and its ring
 # ----------------------------------------------------------------------------
-rect nwell 0.54 $well_low [expr {$right - 0.54}] $well_top
-tap n 0.72 [expr {$right - 0.72}] $ring_top
-tap n 0.72 [expr {$right - 0.72}] $ring_low
-foreach x [list 0.925 [expr {$right - 0.925}]] {
+# The well keeps 0.635 um from the frame, half the spacing to the well of
+# the next column's amplifier.
+rect nwell 0.635 $well_low [expr {$right - 0.635}] $well_top
+tap n 0.815 [expr {$right - 0.815}] $ring_top
+tap n 0.815 [expr {$right - 0.815}] $ring_low
+foreach x [list 1.02 [expr {$right - 1.02}]] {
     tap_column n [expr {$ring_low + 0.205}] [expr {$ring_top - 0.205}] $x 0.34 0.205
 }
 foreach y [list $ring_top $ring_low] {
