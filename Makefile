@@ -47,7 +47,7 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # ----------------------------------------------------------------------------
 levels: $(LEVELS)
 
-$(LEVELS) &: spice/netlist_levels.py
+$(LEVELS) &: spice/netlist_levels.py layout/pitch.tcl
 	$(PYTHON) spice/netlist_levels.py
 
 # ----------------------------------------------------------------------------
