@@ -25,8 +25,8 @@ MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_GDS     := build/layout/read_core.gds
 CORE_LVS     := build/spice/read_core_lvs.spice
 
-.PHONY: all netlist levels rtl osdi probes layout typ corners core crossings model datasheet \
-        test pytest signoff clean
+.PHONY: all netlist levels rtl osdi probes layout typ corners core crossings model vb_ends \
+        datasheet test pytest signoff clean
 
 all: netlist levels rtl osdi probes layout $(CLOCK)
 
@@ -156,6 +156,24 @@ crossings: all
 	    signoff sim benches/crossings/jewra_crossings.toml offset --corner $$corner --samples 0 || status=1; \
 	done; \
 	exit $$status
+
+# The whole-macro read bench at the ends of the read bias, outside CI, with
+# its wrong bits and access for each case. Any miss fails the target.
+VB_ENDS_LEVELS  ?= 0.90,1.05
+VB_ENDS_CORNERS ?= ss_cold,sf_cold
+VB_ENDS_RUN     := build/signoff/vb_ends
+vb_ends: all
+	@mkdir -p $(dir $(VB_ENDS_RUN))
+	set -o pipefail; \
+	signoff sim $(CONFIG) read --corner $(VB_ENDS_CORNERS) --at vb_level=$(VB_ENDS_LEVELS) \
+	    -j 2 --out $(VB_ENDS_RUN) | tee $(VB_ENDS_RUN).log \
+	    | awk -F': ' '/^read / { \
+	        bits = "wrong_bits=none"; access = "access_ns=none"; \
+	        count = split($$2, figure, ", "); \
+	        for (i = 1; i <= count; i++) { \
+	            if (figure[i] ~ /^wrong_bits=/) bits = figure[i]; \
+	            if (figure[i] ~ /^access_ns=/) access = figure[i] } \
+	        print $$1 ": " bits ", " access }'
 
 # ----------------------------------------------------------------------------
 # Datasheet plots and tables

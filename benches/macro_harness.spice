@@ -13,9 +13,12 @@
 * ----------------------------------------------------------------------------
 * Supplies and bench bias
 * ----------------------------------------------------------------------------
+* Read bias, 1.0 V unless a run sets vb_level (signoff sim --at)
+.param vb_level = 1.0
+
 vdd      vdd       0  {vdd}
 vddh     vddh      0  {vddh}
-vvb      vb_source 0  1.0
+vvb      vb_source 0  {vb_level}
 rvb      vb_source vb 10
 iird     vdd       ird 30u
 rird     vdd       ird 10meg
