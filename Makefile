@@ -64,7 +64,7 @@ $(OSDI): benches/mtj.va
 # ----------------------------------------------------------------------------
 probes: $(PROBES)
 
-$(PROBES) &: benches/stress_pairs.py benches/stress.spice $(LEVELS) $(NETLISTS)
+$(PROBES) &: benches/stress_pairs.py benches/stress.spice $(LEVELS) $(NETLISTS) $(CORE_LVS)
 	$(PYTHON) benches/stress_pairs.py benches/stress.spice --netlists build/spice \
 	    --kit-cells $(KIT_CELLS) --drawn read_core --out build/stress
 
