@@ -24,6 +24,9 @@ CLOCK        := build/bench/clock.txt
 MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_GDS     := build/layout/read_core.gds
 CORE_LVS     := build/spice/read_core_lvs.spice
+TILE_LOADS   := build/layout/tile_loads/tile_array.spice build/layout/tile_loads/tile_array.txt
+TILE_SCRIPTS := layout/tile_loads.tcl layout/draw.tcl layout/pitch.tcl layout/storage_tile.tcl \
+                layout/sense_amp.tcl
 
 .PHONY: all netlist levels rtl osdi probes layout typ corners core crossings model vb_ends \
         datasheet test pytest signoff clean
@@ -47,8 +50,20 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # ----------------------------------------------------------------------------
 levels: $(LEVELS)
 
-$(LEVELS) &: spice/netlist_levels.py layout/pitch.tcl
+$(LEVELS) &: spice/netlist_levels.py layout/pitch.tcl $(TILE_LOADS)
 	$(PYTHON) spice/netlist_levels.py
+
+# Capacitance-only extraction of three by three storage tiles, and the
+# length of the read core's column lines. Magic exits 0 even when the script
+# stops on an error, so the outputs are removed first and their absence
+# fails the rule.
+$(TILE_LOADS) &: $(TILE_SCRIPTS)
+	@mkdir -p build/layout/tile_loads
+	rm -f $(TILE_LOADS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile_loads.tcl > build/layout/tile_loads.log 2>&1
+	@for file in $(TILE_LOADS); do \
+	    test -s $$file || { echo "magic wrote no $$file, see build/layout/tile_loads.log"; exit 1; }; \
+	done
 
 # ----------------------------------------------------------------------------
 # Compiled MTJ bench model
@@ -101,7 +116,7 @@ layout: $(CORE_GDS) $(CORE_LVS)
 
 # Magic exits 0 even when the script stops on an error, so the GDS is removed
 # first and its absence fails the rule.
-$(CORE_GDS): $(wildcard layout/*.tcl)
+$(CORE_GDS): $(filter-out layout/tile_loads.tcl,$(wildcard layout/*.tcl))
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/read_core.tcl > build/layout/read_core.log 2>&1

@@ -7,7 +7,9 @@
 
 The three levels are plain repetition of the leaf cells, so they are
 generated here rather than typed. The wire loads follow the tile pitch of
-layout/pitch.tcl. Run from the project root.
+layout/pitch.tcl and the capacitance-only extraction of the storage tiles
+that layout/tile_loads.tcl writes under build/layout/tile_loads. Run from
+the project root after that extraction (make levels).
 """
 
 import dataclasses
@@ -20,11 +22,14 @@ REF_P = 16
 REF_AP = 17
 ALL_ROWS = 18
 COLUMNS = 16
+CORE_ROWS = (0, 1, REF_P, REF_AP)
 
 # ----------------------------------------------------------------------------
 # Tile pitch
 # ----------------------------------------------------------------------------
-PITCH_FILE = pathlib.Path(__file__).resolve().parents[1] / "layout" / "pitch.tcl"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PITCH_FILE = ROOT / "layout" / "pitch.tcl"
+TILE_FOLDER = ROOT / "build" / "layout" / "tile_loads"
 PITCH_NAMES = ("column_pitch", "row_pitch")
 
 
@@ -72,99 +77,271 @@ def read_pitch(path=PITCH_FILE):
 
 
 # ----------------------------------------------------------------------------
-# Estimated wire loads
+# Extracted tile loads
 # ----------------------------------------------------------------------------
-# Sheet resistance (Ohm/sq) and the kit's Magic extraction rules: area
-# (aF/um^2) and fringe (aF/um per edge) to substrate, and sidewall coupling
-# of cap / (spacing + offset) aF/um to a neighbour on the same layer.
-LAYERS = {
-    "met1": {"sheet": 0.125, "area": 25.78, "fringe": 40.57, "side": 44.0, "offset": 0.25},
-    "met2": {"sheet": 0.125, "area": 17.50, "fringe": 37.76, "side": 50.0, "offset": 0.30},
-    "met3": {"sheet": 0.047, "area": 12.37, "fringe": 40.99, "side": 74.0, "offset": 0.40},
-}
+# Nets labelled in the tile array: every line crosses the array once, and
+# X is the cell node of the centre tile alone.
+TILE_NETS = ("rl", "rlr", "bl", "sl", "wl", "rsl", "x")
+TILE_ONLY = ("x",)
 
-# Overlap of crossing lines, aF/um^2
-OVERLAP = {
-    frozenset(("met1", "met2")): 133.86,
-    frozenset(("met2", "met3")): 86.19,
-    frozenset(("met1", "met3")): 34.54,
-}
+# SPICE scale suffixes, to fF
+SCALE = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
 
-# Crossing lines, as layer and width: each column segment crosses one wl and
-# one rsl, and each row segment crosses bl, sl, rl and rlr of one column.
-CROSSING_ROW = [("met1", 0.3), ("met3", 1.0)]
-CROSSING_COLUMN = [("met2", 0.5), ("met2", 0.5), ("met2", 0.3), ("met2", 0.3)]
+# rl and rlr take one value when they extract this close
+SENSE_PAIR_TOLERANCE = 0.02
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+def capacitance_value(word):
+    """A SPICE capacitance such as 0.25856f, in fF, or None."""
+    body = word.lower()
+    suffix = body[-1] if body and body[-1].isalpha() else ""
+    try:
+        value = float(body[:len(body) - len(suffix)])
+    except ValueError:
+        return None
+    if suffix not in SCALE or not math.isfinite(value) or value < 0:
+        return None
+    return value * SCALE[suffix]
+
+
+def read_capacitance(path, nets=TILE_NETS):
+    """Capacitance in fF of each named net to ground and to every other net.
+
+    Reads the capacitors of a capacitance-only ext2spice netlist and sums,
+    for each net, every capacitor that has the net at one end.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ExtractionError(f"{path}: cannot read the extraction ({error.strerror})") from error
+
+    totals = dict.fromkeys(nets, 0.0)
+    capacitors = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("$")[0].split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) != 4:
+            raise ExtractionError(f"{path}:{number}: a capacitor needs two nodes and one value")
+        value = capacitance_value(words[3])
+        if value is None:
+            raise ExtractionError(f"{path}:{number}: {words[3]!r} is not a capacitance")
+        capacitors += 1
+        if words[1] == words[2]:
+            continue
+        for node in words[1:3]:
+            if node in totals:
+                totals[node] += value
+
+    if not capacitors:
+        raise ExtractionError(f"{path}: no capacitor, so not a capacitance extraction")
+    missing = [net for net, total in totals.items() if total <= 0]
+    if missing:
+        raise ExtractionError(f"{path}: no capacitance on {', '.join(missing)}")
+    return totals
+
+
+def read_tile_array(path):
+    """Tiles crossed by each line of the array, and the slice length in um."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ExtractionError(f"{path}: cannot read the tile array ({error.strerror})") from error
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = (word.strip() for word in line.partition("="))
+        if not equals or name not in ("tiles", "slice_length") or name in values:
+            raise ExtractionError(f"{path}:{number}: unexpected line {line.strip()!r}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ExtractionError(f"{path}:{number}: {name} is {value!r}, not a number") from None
+
+    missing = [name for name in ("tiles", "slice_length") if name not in values]
+    if missing:
+        raise ExtractionError(f"{path}: no {' or '.join(missing)}")
+    tiles, slice_length = values["tiles"], values["slice_length"]
+    if not math.isfinite(tiles) or tiles != int(tiles) or tiles < 3 or tiles % 2 == 0:
+        raise ExtractionError(f"{path}: tiles must be an odd count of 3 or more, not {tiles:g}")
+    if not math.isfinite(slice_length) or slice_length <= 0:
+        raise ExtractionError(f"{path}: slice_length must be a positive length in um")
+    return int(tiles), slice_length
+
+
+def per_tile(totals, tiles):
+    """Capacitance per tile in fF: a line's share of the tiles it crosses."""
+    return {net: total if net in TILE_ONLY else total / tiles for net, total in totals.items()}
+
+
+def balance_sense_lines(loads):
+    """rl and rlr at their mean when they lie within SENSE_PAIR_TOLERANCE."""
+    loads = dict(loads)
+    mean = (loads["rl"] + loads["rlr"]) / 2
+    if abs(loads["rl"] - loads["rlr"]) <= SENSE_PAIR_TOLERANCE * mean:
+        loads["rl"] = loads["rlr"] = mean
+    return loads
+
+
+# ----------------------------------------------------------------------------
+# Wire loads
+# ----------------------------------------------------------------------------
+# Typical sheet resistance in Ohm/sq: rm2 to rm5 of the kit's ngspice
+# resistor and capacitor parameters at the typical corner. The kit's Magic
+# technology (extract style ngspice) gives the same figures in mOhm/sq, with
+# metal5 rounded to 29.
+SHEET = {"met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}
 
 
 @dataclasses.dataclass
-class Line:
+class DrawnLine:
+    name: str
+    layer: str
+    width: float
+    along: str
+    label: str
+    lines: int = 1
+    net: str = None
+
+    def length(self, column_pitch, row_pitch):
+        return row_pitch if self.along == "column" else column_pitch
+
+    def resistance(self, length):
+        return SHEET[self.layer] * length / (self.lines * self.width)
+
+
+# As drawn in the storage and reference tiles. sl is two lines in parallel,
+# and the reference rows' rsl lies only in the read core.
+DRAWN = [
+    DrawnLine("bl", "met5", 1.6, "column", "bl", net="bl"),
+    DrawnLine("sl", "met4", 0.8, "column", "sl", lines=2, net="sl"),
+    DrawnLine("rl", "met2", 0.3, "column", "rl", net="rl"),
+    DrawnLine("rlr", "met2", 0.3, "column", "rlr", net="rlr"),
+    DrawnLine("wl", "met3", 1.1, "row", "wl", net="wl"),
+    DrawnLine("rsl", "met3", 1.0, "row", "rsl, storage", net="rsl"),
+    DrawnLine("rslref", "met3", 0.5, "row", "rsl, reference"),
+]
+
+# Not drawn yet, so estimated from the kit's Magic extraction rules: area
+# (aF/um^2) and fringe (aF/um per edge) to substrate, and sidewall coupling
+# of side / (spacing + offset) aF/um to a neighbour on each side.
+ESTIMATE = {
+    "met2": {"area": 17.50, "fringe": 37.76, "side": 50.0, "offset": 0.30},
+    "met3": {"area": 12.37, "fringe": 40.99, "side": 74.0, "offset": 0.40},
+}
+
+
+@dataclasses.dataclass
+class EstimatedLine:
     name: str
     layer: str
     width: float
     spacing: float
     along: str
-    crossings: list
     label: str
 
     def length(self, column_pitch, row_pitch):
         return row_pitch if self.along == "column" else column_pitch
 
     def resistance(self, column_pitch, row_pitch):
-        return LAYERS[self.layer]["sheet"] * self.length(column_pitch, row_pitch) / self.width
+        return SHEET[self.layer] * self.length(column_pitch, row_pitch) / self.width
 
     def capacitance(self, column_pitch, row_pitch):
         """Capacitance of one segment in fF."""
-        layer = LAYERS[self.layer]
-        per_um = (layer["area"] * self.width + 2 * layer["fringe"]
-                  + 2 * layer["side"] / (self.spacing + layer["offset"]))
-        crossed = sum(OVERLAP[frozenset((self.layer, other))] * self.width * width
-                      for other, width in self.crossings)
-        return (per_um * self.length(column_pitch, row_pitch) + crossed) / 1000
+        rule = ESTIMATE[self.layer]
+        per_um = (rule["area"] * self.width + 2 * rule["fringe"]
+                  + 2 * rule["side"] / (self.spacing + rule["offset"]))
+        return per_um * self.length(column_pitch, row_pitch) / 1000
 
 
-# Neighbour spacing on the same layer is 1 um in the tiles, and 5 um for
-# rsl, whose next met3 line is the next row's rsl.
-LINES = [
-    Line("bl", "met2", 0.5, 1.0, "column", CROSSING_ROW, "bl, sl"),
-    Line("rl", "met2", 0.3, 1.0, "column", CROSSING_ROW, "rl, rlr"),
-    Line("wl", "met1", 0.3, 1.0, "row", CROSSING_COLUMN, "wl"),
-    Line("rsl", "met3", 1.0, 5.0, "row", CROSSING_COLUMN, "rsl, storage"),
-    Line("rslref", "met3", 0.5, 5.0, "row", CROSSING_COLUMN, "rsl, reference"),
-    Line("vb", "met3", 2.0, 1.0, "row", [], "V_b"),
-    Line("wlr", "met2", 1.0, 1.0, "column", [], "wlr"),
+ESTIMATED = [
+    EstimatedLine("vb", "met3", 2.0, 1.0, "row", "V_b"),
+    EstimatedLine("wlr", "met2", 1.0, 1.0, "column", "wlr"),
 ]
 
-# The write driver sits below the slice of the drawn core, whose extraction
-# holds capacitance only. Its bl and sl reach the core's top edge through
-# four rows and a sense amplifier of about eight row pitches.
-SLICE_PITCHES = 12
+# Lines that cross the whole slice
+SLICE_LINES = ("bl", "sl")
 
 
-def wire_loads(column_pitch, row_pitch):
+def drawn(name):
+    return next(line for line in DRAWN if line.name == name)
+
+
+def wire_loads(column_pitch, row_pitch, totals, tiles, slice_length):
+    extracted = per_tile(totals, tiles)
+    loads = balance_sense_lines(extracted)
     out = [f"* Tile pitch {column_pitch:g} um across a row and {row_pitch:g} um along a column,",
-           "* from layout/pitch.tcl. bl, sl, rl, rlr and wlr run along a column and",
-           "* their segment is one row pitch. wl, rsl and V_b run along a row and their",
-           "* segment is one column pitch. The reference rows' rsl is half as wide as",
-           "* a storage row's, for half the conductance. V_b runs along the write",
-           "* drivers below the array and wlr along the row drivers on its left.",
-           "* Capacitance counts area and fringe to substrate, both neighbours on the",
-           "* same layer and the overlap of the crossing lines (kit's Magic rules).",
+           "* from layout/pitch.tcl. bl, sl, rl and rlr run along a column and their",
+           "* segment is one row pitch. wl and rsl run along a row and their segment",
+           "* is one column pitch.",
            "*",
-           "* Line            Layer  Width  Spacing  Segment  R/segment  C/segment",
-           "*                        um     um       um       Ohm        fF"]
-    for line in LINES:
+           "* Resistance follows each line's layer and width as drawn in the tiles, at",
+           "* the kit's typical sheet resistance. Capacitance comes from the",
+           f"* capacitance-only Magic extraction of {tiles} by {tiles} storage tiles",
+           "* (layout/tile_loads.tcl): each net's capacitance to ground and to every",
+           f"* other net, shared among the {tiles} tiles that the line crosses. X is the",
+           "* cell node of the centre tile alone, added to each schematic storage row.",
+           "* The reference rows' rsl is half as wide as a storage row's, for half the",
+           "* conductance, and lies only in the read core, whose extraction holds its",
+           "* capacitance.",
+           "*",
+           "* Line            Layer  Width     Segment  R/segment  C/segment",
+           "*                        um        um       Ohm        fF"]
+    for line in DRAWN:
+        width = f"{line.width:.2f}" if line.lines == 1 else f"{line.lines} x {line.width:.2f}"
+        length = line.length(column_pitch, row_pitch)
+        capacitance = f"{loads[line.net]:.3f}" if line.net else "-"
+        out.append(f"* {line.label:<16}{line.layer:<7}{width:<10}{length:<9.1f}"
+                   f"{line.resistance(length):<11.4f}{capacitance}")
+    out.append(f"* {'X':<16}{'met4':<7}{'pad':<10}{'-':<9}{'-':<11}{loads['x']:.3f}")
+    out.append("*")
+    spread = abs(extracted["rl"] - extracted["rlr"]) / ((extracted["rl"] + extracted["rlr"]) / 2)
+    verdict = ("so both take their mean" if loads["rl"] == loads["rlr"]
+               else f"more than {SENSE_PAIR_TOLERANCE * 100:g} %, so each keeps its own")
+    out.append(f"* rl and rlr extract to {extracted['rl']:.3f} and {extracted['rlr']:.3f} fF a tile, "
+               f"{spread * 100:.1f} % apart,")
+    out.append(f"* {verdict}.")
+    out.append("*")
+    out.append(f"* bl and sl run {slice_length:.2f} um through the read core, from the sense")
+    out.append("* amplifier's bottom edge, where the write driver joins, to the top of")
+    out.append("* row 1.")
+    out.append("*")
+    out.append("* V_b along the write drivers and wlr along the row drivers are not drawn")
+    out.append("* yet. Their capacitance is estimated from the kit's Magic rules (area and")
+    out.append("* fringe to substrate, a neighbour on each side on the same layer).")
+    out.append("*")
+    out.append("* Line            Layer  Width  Spacing  Segment  R/segment  C/segment")
+    out.append("*                        um     um       um       Ohm        fF")
+    for line in ESTIMATED:
         out.append(f"* {line.label:<16}{line.layer:<7}{line.width:<7.2f}{line.spacing:<9.1f}"
                    f"{line.length(column_pitch, row_pitch):<9.1f}"
-                   f"{line.resistance(column_pitch, row_pitch):<11.3f}"
+                   f"{line.resistance(column_pitch, row_pitch):<11.4f}"
                    f"{line.capacitance(column_pitch, row_pitch):.3f}")
     out.append("")
+
     out.append(f".param column_pitch = {column_pitch:g}")
     out.append(f".param row_pitch    = {row_pitch:g}")
-    for line in LINES:
-        resistance = f"r_{line.name}_seg"
-        capacitance = f"c_{line.name}_seg"
-        out.append(f".param {resistance:<12} = {line.resistance(column_pitch, row_pitch):.4g}")
-        out.append(f".param {capacitance:<12} = {line.capacitance(column_pitch, row_pitch):.4g}f")
+    for line in DRAWN:
+        length = line.length(column_pitch, row_pitch)
+        out.append(f".param {'r_' + line.name + '_seg':<12} = {line.resistance(length):.4g}")
+        if line.net:
+            out.append(f".param {'c_' + line.name + '_seg':<12} = {loads[line.net]:.4g}f")
+    out.append(f".param {'c_x_tile':<12} = {loads['x']:.4g}f")
+    for name in SLICE_LINES:
+        out.append(f".param {'r_' + name + '_slice':<12} = {drawn(name).resistance(slice_length):.4g}")
+    for line in ESTIMATED:
+        out.append(f".param {'r_' + line.name + '_seg':<12} = "
+                   f"{line.resistance(column_pitch, row_pitch):.4g}")
+        out.append(f".param {'c_' + line.name + '_seg':<12} = "
+                   f"{line.capacitance(column_pitch, row_pitch):.4g}f")
     return "\n".join(out) + "\n"
 
 
@@ -219,17 +396,17 @@ def column():
                          what="One column: cells, junctions, driver, read core"),
            wrap(header), ""]
 
+    # The core's extraction holds capacitance only, so the write driver
+    # reaches its bl and sl nets through the lines' resistance over the
+    # whole slice. The core's last port is bl at its top edge.
     out.append("* write driver below the slice, V_b along the write drivers")
-    out.append(f"* bl and sl cross the slice to the core's top edge, {SLICE_PITCHES} row pitches of line")
     out.append("xwrite wr din rd vbb bld sld vdd vss write_driver")
     out.append("rvb vba vbb {r_vb_seg}")
     out.append("cvb vbb vss {c_vb_seg}")
-    out.append(f"rbld bld bl1 {{{SLICE_PITCHES} * r_bl_seg}}")
-    out.append(f"rsld sld sl1 {{{SLICE_PITCHES} * r_bl_seg}}")
+    out.append("rbld bld bl1 {r_bl_slice}")
+    out.append("rsld sld sl1 {r_sl_slice}")
     out.append("")
 
-    # bl, sl, rl and rlr of the slice are in the drawn core, whose last port
-    # is bl at its top edge.
     out.append("* read core: the slice of reference rows, rows 0 and 1 and sense amplifier")
     out.append(wrap("xcore rl1 rlr1 x0 x1 x16 x17 sl1 wlm0 wlm1 wlm16 wlm17 "
                     "rslm0 rslm1 rslm16 rslm17 rd se dout vdd vss bl1 read_core"))
@@ -243,14 +420,15 @@ def column():
     for row in range(2, ROWS):
         below = row - 1
         out.append(f"rbl{row} bl{below} bl{row} {{r_bl_seg}}")
-        out.append(f"rsl{row} sl{below} sl{row} {{r_bl_seg}}")
+        out.append(f"rsl{row} sl{below} sl{row} {{r_sl_seg}}")
         out.append(f"rrl{row} rl{below} rl{row} {{r_rl_seg}}")
-        out.append(f"rrlr{row} rlr{below} rlr{row} {{r_rl_seg}}")
+        out.append(f"rrlr{row} rlr{below} rlr{row} {{r_rlr_seg}}")
         out.append(f"cbl{row} bl{row} vss {{c_bl_seg}}")
-        out.append(f"csl{row} sl{row} vss {{c_bl_seg}}")
+        out.append(f"csl{row} sl{row} vss {{c_sl_seg}}")
         out.append(f"crl{row} rl{row} vss {{c_rl_seg}}")
-        out.append(f"crlr{row} rlr{row} vss {{c_rl_seg}}")
+        out.append(f"crlr{row} rlr{row} vss {{c_rlr_seg}}")
         out.append(f"xcell{row} x{row} sl{row} wlm{row} rl{row} rslm{row} vss storage_cell")
+        out.append(f"cx{row} x{row} vss {{c_x_tile}}")
         out.append(f"xjunction{row} bl{row} x{row} mtj rp={{rp}} rap={{rap}} state0={{s{row}}}")
     out.append("")
 
@@ -264,15 +442,21 @@ def column():
     out.append(wrap(f"xload rlr{middle} vss vss vss {LOAD_FINGERS.format(count=fingers)}"))
     out.append("")
 
+    # The rows of the slice are drawn in the core, whose extraction holds
+    # their row lines' capacitance. Their tap capacitors stay at zero rather
+    # than going, because the separation bench takes each row's current at
+    # the tap from the currents of rrsla, rrslb and crsl.
     out.append("* row lines across this column, tapped at the middle")
+    out.append("* rows 0, 1, 16 and 17 are drawn in the core, which holds their capacitance")
     for row in range(ALL_ROWS):
         strap = "rslref" if row >= REF_P else "rsl"
+        drawn_row = row in CORE_ROWS
         out.append(f"rwla{row} wla{row} wlm{row} {{r_wl_seg / 2}}")
         out.append(f"rwlb{row} wlm{row} wlb{row} {{r_wl_seg / 2}}")
-        out.append(f"cwl{row} wlm{row} vss {{c_wl_seg}}")
+        out.append(f"cwl{row} wlm{row} vss " + ("0" if drawn_row else "{c_wl_seg}"))
         out.append(f"rrsla{row} rsla{row} rslm{row} {{r_{strap}_seg / 2}}")
         out.append(f"rrslb{row} rslm{row} rslb{row} {{r_{strap}_seg / 2}}")
-        out.append(f"crsl{row} rslm{row} vss {{c_{strap}_seg}}")
+        out.append(f"crsl{row} rslm{row} vss " + ("0" if drawn_row else f"{{c_{strap}_seg}}"))
     out.append(".ends column")
     return "\n".join(out) + "\n"
 
@@ -344,15 +528,18 @@ def jewra():
     return "\n".join(out) + "\n"
 
 
-def main(folder=pathlib.Path("spice"), pitch_file=PITCH_FILE):
+def main(folder=pathlib.Path("spice"), pitch_file=PITCH_FILE, tile_folder=TILE_FOLDER):
     folder = pathlib.Path(folder)
+    tile_folder = pathlib.Path(tile_folder)
     try:
         column_pitch, row_pitch = read_pitch(pitch_file)
-    except PitchError as error:
+        tiles, slice_length = read_tile_array(tile_folder / "tile_array.txt")
+        totals = read_capacitance(tile_folder / "tile_array.spice")
+    except (PitchError, ExtractionError) as error:
         sys.exit(f"netlist_levels.py: {error}")
     (folder / "wire_loads.spice").write_text(
-        BANNER.format(name="wire_loads.spice", what="Estimated wire loads from the tile pitch")
-        + "\n" + wire_loads(column_pitch, row_pitch))
+        BANNER.format(name="wire_loads.spice", what="Wire loads from the drawn tiles")
+        + "\n" + wire_loads(column_pitch, row_pitch, totals, tiles, slice_length))
     (folder / "column.spice").write_text(column())
     (folder / "array.spice").write_text(array())
     (folder / "jewra.spice").write_text(jewra())
