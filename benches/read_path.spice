@@ -90,8 +90,8 @@ xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
 * Loads of rows 2 to 15, as in the column
 * ----------------------------------------------------------------------------
 * An idle cell's X sits at the bit line, with its M1 off and its rsl at VDD.
-* Each row puts two off M2 fingers on rlr, and both lines are 18 segments
-* long.
+* Each row puts two off M2 fingers on rlr. Both lines run 14 segments above
+* the drawn core, whose extraction holds their first four rows.
 xidle2  bl sl 0 rl vdd 0 storage_cell
 xidle3  bl sl 0 rl vdd 0 storage_cell
 xidle4  bl sl 0 rl vdd 0 storage_cell
@@ -126,5 +126,5 @@ xload12 rlr 0 rlr_load
 xload13 rlr 0 rlr_load
 xload14 rlr 0 rlr_load
 xload15 rlr 0 rlr_load
-Crl  rl  0 {18 * c_rl_seg}
-Crlr rlr 0 {18 * c_rl_seg}
+Crl  rl  0 {14 * c_rl_seg}
+Crlr rlr 0 {14 * c_rl_seg}
