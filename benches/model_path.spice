@@ -70,13 +70,13 @@ if $sep_p lt $sep_ap
   alterparam r_ref = 2.275k
 end
 reset
-save v(vdd) v(se) v(xcore.xsense_out_cell) v(xcore.xsense_out_ref)
+save v(vdd) v(se) v(@SENSE@out_cell) v(@SENSE@out_ref)
 tran 20p 5n 0 50p
 let half = v(vdd)[0] / 2
 let t_se = -1
 let t_split = -1
 meas tran t_se when v(se)=$&half rise=1
-let split = abs(v(xcore.xsense_out_cell) - v(xcore.xsense_out_ref))
+let split = abs(v(@SENSE@out_cell) - v(@SENSE@out_ref))
 meas tran t_split when split=$&half rise=1
 if t_se le 0 or t_split le t_se
   echo "ERROR: sense enable or latch split not found"
@@ -92,6 +92,8 @@ echo "path_window_ns = $&window_ns"
 * so the low end reads P and the high end reads AP. The bracket is the
 * nominal difference of cell and reference current +-6.4 uA, halved eight
 * times to 0.05 uA.
+* The step is capped at 50 ps, as in the offset bench: with 200 ps the
+* comparator settles to the wrong side.
 alterparam cell_state = 0
 alterparam r_cell = 3.75k
 alterparam r_ref = 2.5k
@@ -105,15 +107,15 @@ set low = $&low
 set high = $&high
 set start_low = $low
 set start_high = $high
-save v(xcore.xsense_out_cell) v(xcore.xsense_out_ref)
+save v(@SENSE@out_cell) v(@SENSE@out_ref)
 
 repeat 8
   let middle = ($low + $high) / 2
   set middle = $&middle
   alter iinject dc = $middle
-  tran 50p 1.2n 0 200p
+  tran 50p 1.2n 0 50p
   let last = length(time) - 1
-  let split = v(xcore.xsense_out_ref)[last] - v(xcore.xsense_out_cell)[last]
+  let split = v(@SENSE@out_ref)[last] - v(@SENSE@out_cell)[last]
   if split gt 0
     set high = $middle
   else

@@ -29,13 +29,15 @@ Rinject inject rl 1k
 * ----------------------------------------------------------------------------
 * Row 0 and both reference rows are selected in the operating point, so
 * every transient starts from settled cell currents and only the latch moves.
+* Sense enable lasts 2.47 ns between its half-supply points, as in the macro
+* (one 400 MHz cycle less the skew of the bridges).
 .subckt drive in out vdd
 xbuffer in 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
 .ends
 
 Von    on_in  0 {vdd}
 Voff   off_in 0 0
-Vse    se_in  0 pulse(0 {vdd} 0.1n 50p 50p 5n 10n)
+Vse    se_in  0 pulse(0 {vdd} 0.1n 50p 50p 2.42n 10n)
 
 xdrive_on  on_in  on  vdd drive
 xdrive_off off_in off vdd drive

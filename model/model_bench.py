@@ -53,6 +53,20 @@ def write_deck(template, folder, values):
     return deck
 
 
+def sense_prefix(netlist):
+    """Prefix of the sense amplifier's nets below the read core.
+
+    A schematic keeps sense_amp as a subcircuit (xcore.xsense.out_cell); the
+    flat extraction of the drawn core names the same net xcore.xsense_out_cell.
+    """
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    if re.search(r"^\.subckt\s+sense_amp\s", text, re.M | re.I):
+        return "xcore.xsense."
+    if re.search(r"(?<![\w.])xsense_out_cell(?![\w.])", text, re.I):
+        return "xcore.xsense_"
+    raise model.ModelError(f"{netlist}: no sense_amp subcircuit and no xsense_out_cell net")
+
+
 def run_ngspice(deck, names):
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
@@ -115,7 +129,8 @@ def main():
     column = build_column(folder, blocks, rl_low, rl_high)
 
     # transistor path at the same corner
-    deck = write_deck("model_path.spice", folder, {})
+    deck = write_deck("model_path.spice", folder,
+                      {"SENSE": sense_prefix(environment("SIGNOFF_NETLIST"))})
     path = run_ngspice(deck, PATH_FIGURES)
 
     # separation at the worst junctions
