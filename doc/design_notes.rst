@@ -202,6 +202,23 @@ with its cause and the fix that is now in the design.
    case. Each figure comes from ngspice on a copy of the ss_cold run folder
    of run C (design review), with only the junction values changed.
 
+1.18 wlr lifted at read-mode exit
+   MSLS, the replica's sl pull-down, turned off with rd while MSWO stayed on
+   for about 2 ns behind the slow rd_n edge into its 800 um gate, so 30
+   replica units charged wlr with no sink, from 1.079 to 1.298 V at ss_cold
+   and to 1.385 V at fs_hot. A 20 um pull-up on rd_n, to turn MSWO off
+   sooner, kicked wlr by 94 mV at fs_hot through MSWO's overlap and was not
+   kept. A nand2b_4 drives MSLS from rd and rd_n, so it turns on with rd and
+   off only once rd_n is high. The peak at exit is 1.086 V at ss_cold and
+   1.068 V at fs_hot, a blip of less than 1 ns from MSWO's own overlap.
+
+1.19 rl and rlr unequal in the side-by-side core
+   The first drawn core had its storage cells side by side with every line
+   in parallel, so rl and rlr had different neighbours and differed by 9 %
+   (46.2 and 50.4 fF). In the slice each tile puts two equal drains on rl
+   and two on rlr, the two lines are mirrored about the tile's centre line,
+   and the extracted lines carry 63.26 and 62.99 fF.
+
 2. Write path
 -------------
 
@@ -606,6 +623,18 @@ with its cause and the fix that is now in the design.
    ff_hot, ``signoff sim signoff/jewra.toml stress --corner ff_hot``), and
    wrdata adds well under a second to the run.
 
+4.18 A read that never latched counted as a long access
+   The read bench took a missing dout edge as its measure's initial value,
+   so a bit that never latched counted as a 2 s access. Wrong bits are now
+   counted where valid falls after each read (row read_bits), access is
+   taken only over outputs that latched, and the measure that may miss is
+   named in the bench's may_fail list.
+
+4.19 Net names of wired leaves
+   xschem names every unlabelled net of a schematic drawn with wires
+   (net1, net2 and so on), so the stress probes and reports use those names
+   below read_bias.
+
 5. Open failures
 ----------------
 
@@ -692,6 +721,71 @@ with its cause and the fix that is now in the design.
    rlr sit on either side of the tail line. The two outputs carry 35.6 and
    35.5 fF, and the trip is 0.08 to 0.13 uA (0.010 to 0.021 of the worst
    separation) at the five corners.
+
+6.8 Tile at the starting pitch
+   The storage tile needs 8.28 um across a row for its two pairs of W 3 L 1.5
+   fingers, and 6.93 um along a column for M1 turned sideways with its
+   spacing to thin oxide, its gate contacts and a tap row, against a starting
+   budget of 8.0 by 6.0 um. The pitch is 8.3 by 7.1 um.
+
+6.9 Kit cells placed by their bounding box
+   Magic's getcell puts a cell's lower-left corner on the box, so the latch
+   landed 17 um too high, over the mirrors. Cells are placed by their
+   origin.
+
+6.10 Tap strips that meet
+   The amplifier's ring columns overlapped the tap rows' contacts (mcon.1)
+   and stopped 0.035 to 0.12 um short of them on local interconnect and
+   metal1, and the tile taps stopped 0.04 um inside the frame (li.3 between
+   tiles). The columns stop at the rows' diffusion and carry local
+   interconnect and metal1 into it, and the tile taps run to the frame.
+
+6.11 Via pads beside the column lines
+   A metal2 pad laid across a line left 0.135 um to rl (met2.2), and
+   minimum-area metal3 pads came 0.295 um from a supply rail. Pads lie along
+   their neighbour line, and the switch links keep clear of the ring rails.
+
+6.12 Implant spacing to the kit rows
+   The folded amplifier's kit rows came 0.265 and 0.185 um from the nearest
+   implant against 0.38 um (KLayout nsdm.1 and psdm.1). The rows moved by
+   0.15 and 0.58 um.
+
+6.13 Latch unit pitch
+   A single finger of L 1 spans 1.58 um, so a 1.84 um unit pitch left
+   0.26 um between diffusions. The pitch is 1.87 um.
+
+6.14 Rails over kit cells
+   Magic refuses metal1 painted in the parent over a kit cell's rails. The
+   rails are drawn only outside the cells.
+
+6.15 Kit-row wells off the supply
+   LVS found the wells of the two kit rows unconnected, because each row's
+   rail reached only its own metal3 line. Metal2 straps join them to the
+   well's lower rail.
+
+6.16 Well spacing between abutted amplifiers
+   Two amplifiers side by side left 1.08 um between their wells against
+   1.27 um (nwell.2a). The well keeps 0.635 um from the frame, and two
+   abutted slices are clean in KLayout and Magic.
+
+6.17 Layout offset of the folded amplifier
+   The first fold tripped at 1.175 uA with mismatch off at tt, against
+   0.175 uA on the schematic. se_n ran beside out_ref only (0.76 against
+   0.12 fF), and the two outputs passed different parts of the control
+   inverters. The outputs pass the inverters on metal4, se_n runs as two
+   mirrored lines to both ends of the reset gate bar, and the latch dummies
+   take their gate contacts on opposite sides.
+
+6.18 Row lines of the drawn rows counted twice
+   The column level added the estimated wl and rsl capacitance of rows 0, 1,
+   16 and 17, which the core's extraction already holds. Those tap
+   capacitors are 0 F, and they stay in the netlist because the separation
+   bench takes each row's current from them.
+
+6.19 Extraction label on a via
+   In the tile array that gives the wire loads, Magic moved the rsl label
+   onto a via2 of the next tile's cell source. The label sits 1.2 um right of
+   the centre line.
 
 7. Model
 --------
