@@ -165,7 +165,7 @@ CROSSINGS := ff_hot_low ss_cold_low_rc ff_hot_high_rc
 crossings: all
 	status=0; \
 	for corner in $(CROSSINGS); do \
-	    for bench in write disturb readcur power_cycle idle; do \
+	    for bench in write disturb readcur power_cycle idle sense_time read_vb; do \
 	        signoff sim benches/crossings/jewra_crossings.toml $$bench --corner $$corner || status=1; \
 	    done; \
 	    signoff sim benches/crossings/jewra_crossings.toml offset --corner $$corner --samples 0 || status=1; \
