@@ -265,3 +265,112 @@ made on the same tree.
        row driver (design notes, 2.9) it carries 22.4 to 63.1 uA, and the
        disturb row now covers it.
 
+
+3. Review of the revision after the drawn core
+----------------------------------------------
+
+The revision of the plan after the drawn core (architecture, section 10)
+was reviewed in the same way, with the read path's failing cases measured on
+the drawn core of run F. The following table lists the cases that this
+revision closes, with the fix and the rows that cover them. Run G is
+`.ci/run` on a clean clone of the tree with the regenerating sense amplifier
+and the core drawn as the bottom slice of one column, and its table is the
+README's, section 2. The rows named below give their figures there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The sense latch, an NMOS pair charged only by the mirror currents,
+       needed 2.0 to 2.4 ns at ss_cold to split by 0.5 V within a 2.47 ns
+       sense enable. With 4.2 uA injected into every rl, about the offset
+       that read_margin accepts at its 3-sigma edge, the first P read of the
+       read bench kept the previous word in 10 of 16 bits. The offset bench
+       judged the split at 1.1 ns and the read bench had no offset, so no
+       row saw it.
+     - serious
+     - The mirrors charge two small ramp nodes, held at ground and shorted
+       together until se, and a clocked comparator with its tail on se
+       decides once the ramps pass its input threshold. Its decide nodes
+       are precharged high and set an output latch from full-rail levels.
+       The offset bench judges each decision at dout at the end of the
+       sense window (design notes, section 1.20).
+     - sense_time (se to a settled dout with 0.15 of the worst separation
+       against the data), read_offset and read_margin at dout, every corner
+       (run G). On the previous amplifier sense_time gave 1.21 to 1.74 ns.
+   * - S2
+     - With V_b at 0.99 V one read in five failed at ss_cold, at 0.95 V
+       every read kept the previous word, and at 0.90 V the same happened
+       at fs_hot. The latch nodes peaked at 0.27 to 0.58 V, below the NOR
+       latch's threshold, although the right node was the higher one.
+     - serious
+     - The regenerating amplifier of S1, whose output latch takes only
+       full-rail levels. The read is specified over V_b 0.95 to 1.05 V and
+       must decide right at 0.90 V.
+     - read_vb (one column, P and AP reads from the other word at V_b 0.90
+       and 1.05 V, dout checked, every corner) and separation_vb (run G).
+       The whole-macro read at the V_b ends is the make target vb_ends,
+       recorded in the README, section 2.2. A P read right after an AP read
+       at V_b 0.90 V is still open (signoff/pending, read_vb_back_to_back).
+   * - S3
+     - The drawn core was 57.9 by 38.1 um with a 34.9 um wide sense
+       amplifier, while the wire loads assumed a 7.0 um column pitch, and
+       its side-by-side cells gave couplings that no array has (rl to rslp
+       2.63 fF).
+     - serious
+     - A storage tile and a reference tile at 8.3 by 7.1 um, and the core
+       drawn as the bottom slice of one column with the sense amplifier
+       folded to the pitch below the reference rows. The column's wire
+       loads come from an extraction of the drawn storage tiles.
+     - core_separation (drawn core alone), separation and separation_vb
+       with the new loads, every row of run G. The loads' reader has its
+       tests (tests/test_levels.py).
+   * - S4
+     - rl and rlr differed by 9 % in the drawn core (46.2 and 50.4 fF).
+     - moderate
+     - Every tile puts two equal drains on each line, and the two lines
+       are mirrored about the tile's centre line (design notes, section
+       1.19).
+     - the systematic trip with mismatch off, ``signoff sim
+       signoff/jewra.toml offset --samples 0`` at every corner on the drawn
+       core (README, section 2.1), and read_margin (run G).
+   * - S5
+     - At read-mode exit wlr rose from 1.085 to 1.288 V because the
+       replica's sl pull-down turned off before its output switch.
+     - moderate
+     - The pull-down is driven from rd and rd_n, so it turns off only once
+       the output switch is off (design notes, section 1.18).
+     - disturb, which covers read-mode exit, and read_tracking (run G).
+   * - W3
+     - At V_b 1.10 V at sf_cold rl falls to 0.44 V and the idle M2s leak
+       8.2 uA into it, so the worst P separation falls from 8.8 to 3.6 uA.
+     - serious
+     - The read bias is specified from 0.95 to 1.05 V.
+     - separation_vb at fs_hot, ss_cold and sf_cold, the one-column worst
+       separation at V_b 0.95 and 1.05 V (run G).
+   * - W5
+     - Separation at two more V_b values on whole-macro benches, and the
+       whole-macro reads at the V_b ends, would add 26 to 41 CPU-minutes.
+     - serious
+     - separation_vb, read_vb and sense_time are one-column benches of
+       seconds a run, and the whole-macro reads at the V_b ends are the make
+       target vb_ends outside CI.
+     - the CPU time of run G, README, section 6. The whole CI is still
+       above its 100 CPU-minute budget (signoff/pending, ci_cpu_budget),
+       mostly because the comparator needs a 100 ps step in the
+       whole-macro benches (design notes, section 4.20).
+   * - W8
+     - A PMOS cross-coupled pair over a latch held reset to ground is fully
+       on through read mode, about 10 mA over 16 columns.
+     - moderate
+     - The comparator's decide nodes are precharged high while se is low
+       and its tail opens only with se, and the ramps held at ground carry
+       the mirror currents only, so nothing draws current outside the
+       sense window.
+     - idle_current and read_energy (run G).
