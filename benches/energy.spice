@@ -25,9 +25,9 @@ save v(xjewra.xarray.xcolumn0.rl1) v(xjewra.xarray.xcolumn0.rlr1)
 
 * The run ends a cycle after the measured read, near 117 ns, and leaves out the
 * rest of the burst, which the read bench covers.
-* The step is capped at 100 ps, as in the read bench, so that the sense
-* amplifier's comparator resolves to the side it does in the read.
-tran 50p 117.5n 0 100p
+* The step stays below the sequencer's 350 ps output delay, so that d_cosim
+* never has to cut a step back to release an output (macro_harness.spice).
+tran 50p 117.5n 0 300p
 
 * One read is three cycles, from a word-line enable in the middle of the burst.
 * The bench read current comes from vdd, so I_rd is in the vdd term.

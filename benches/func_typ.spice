@@ -26,11 +26,9 @@ stop when v(hs_done) > 0.9
 * iterations. It moved read access by up to 2 % (read bench at ss_cold), so
 * only the function benches, which count bits, use it.
 option chgtol=1e-13
-* The step is capped at 100 ps, below the sequencer's 350 ps output delay
-* (macro_harness.spice) and short enough for the sense amplifier's
-* comparator: with 300 ps the regenerating pair settled to the wrong side
-* in 4 of 16 columns of the first read at ss_cold.
-tran 100p 1100n 0 100p
+* The step stays below the sequencer's 350 ps output delay, so that d_cosim
+* never has to cut a step back to release an output (macro_harness.spice).
+tran 100p 1100n 0 300p
 
 let last = length(time) - 1
 let finished = v(hs_done)[last] gt 0.5

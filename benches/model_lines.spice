@@ -68,11 +68,10 @@ Ibl        bl_drive 0        @I_COLUMN@
 Isl        vdd      sl_drive @I_COLUMN@
 
 * ----------------------------------------------------------------------------
-* Access and comparator input devices alone, as drawn
+* Access and latch devices alone, as drawn
 * ----------------------------------------------------------------------------
-* M1 gives its transconductance at the read level. One comparator input
-* device, diode-connected at the nominal cell current, gives the ramp level
-* at which the comparator fires.
+* M1 gives its transconductance at the read level. The latch pair gives its
+* balance level, each side carrying the nominal cell current from its mirror.
 Vgaccess  gaccess 0 1.2
 Vdaccess  daccess 0 0.9
 xaccess_a daccess gaccess 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.8 w=4.5 nf=1
@@ -80,8 +79,10 @@ xaccess_a daccess gaccess 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.8 w=4.5 nf=1
 xaccess_b daccess gaccess 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.8 w=4.5 nf=1
 + ad=0.6525 as=1.305 pd=4.79 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 mult=1 m=1
 Ilatch    vdd dlatch @I_ROW@
-xlatch    dlatch dlatch 0 0 sky130_fd_pr__nfet_01v8 l=0.4 w=5 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xlatch_a  dlatch dlatch 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xlatch_b  dlatch dlatch 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * Worst one-column separation of a corner, mismatch off
 * ============================================================================
 
-* Included by the separation_vb bench after its read path, once for each V_b.
+* Included by the offset and separation_vb benches after their read path.
 * The worst P read has the cell's R_P at +3 sigma and the P reference's at
 * -3 sigma, and the worst AP read has the P reference's at +3 sigma (3 %
 * each). Results are left in control variables (separation in A, sep_p_ua

@@ -23,7 +23,7 @@ BOLTZMANN = 1.380649e-23
 ACCESS_SIZE = (9.0, 0.8)
 READ_UNIT_SIZE = (3.0, 1.5)
 MIRROR_SIZE = (32.0, 2.0)
-LATCH_SIZE = (5.0, 0.4)
+LATCH_SIZE = (4.0, 1.0)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -309,9 +309,9 @@ def offset_terms(slopes, gains):
     for _ in range(4):
         terms.append(("mirror", "column", gains["gm_mirror"] * mirror))
 
-    # The ramps rise from reset on the mirror currents, and the comparator's
-    # input pair fires near its threshold, so a threshold step of the pair
-    # equals a ramp difference that a current step of I dVth / V builds. Its
+    # The latch nodes rise from reset on the mirror currents, and the pair
+    # regenerates near its balance level, so a threshold step of the pair
+    # equals a node difference that a current step of I dVth / V builds. Its
     # static gm dVth would be several times larger.
     for _ in range(2):
         terms.append(("latch", "column",
