@@ -219,41 +219,6 @@ with its cause and the fix that is now in the design.
    and two on rlr, the two lines are mirrored about the tile's centre line,
    and the extracted lines carry 63.26 and 62.99 fF.
 
-1.20 Sense latch without a full-rail decision
-   The NMOS latch pair was charged only by the mirror currents, about 60 fF
-   of latch gates and mirror drains for each node, so at ss_cold its nodes
-   took 2.0 to 2.4 ns to split by 0.5 V, and at a low V_b they peaked at
-   0.27 to 0.58 V, below the NOR latch's threshold. The offset bench judged
-   the split of those nodes, not dout. The mirrors now charge two ramp nodes
-   of about 15 fF (the mirror drains and the comparator's input gates), held
-   at ground by MR1 and MR2 while se is low. A clocked comparator with its
-   tail MT on se decides once the ramps pass the threshold of its input pair
-   MI1 and MI2, so the difference has integrated for 0.3 to 0.45 ns first,
-   which keeps the latch's offset low. The decide nodes are precharged high,
-   two inverters buffer them, and the output latch is set from full-rail
-   levels only, with a weak keeper. The offset bench judges every decision
-   at dout after se falls, with dout started at 1, so an amplifier that
-   never decides fails the search.
-
-1.21 Sense amplifier topologies not kept
-   An NMOS latch with a PMOS header opened after the split formed split only
-   near 0.9 V, where both pairs sit near threshold at 1.62 V, so an AP read
-   took 1.1 to 1.2 ns, and its lvt PMOS pair added 0.49 uA of offset at tt.
-   A PMOS-input comparator never evaluated, because the channel charge of
-   its W 4 L 1 inputs pulled its internal nodes 0.7 V below ground and
-   kicked the ramps up when its tail opened. A comparator fired on a fixed
-   delay of se met ramps that had already reached 1.5 V at tt and decided
-   wrong. A NAND latch driven straight from the decide nodes loaded them by
-   the stored word and moved the trip by -0.67 uA at tt, and a NOR latch
-   after the buffers took 1.02 ns for an AP read at ss_cold through its
-   series pull-up.
-
-1.22 Mismatch of the small reset and cross-pair devices
-   The kit scales the nfet_01v8 threshold mismatch by width and length
-   terms, to 44 mV sigma at W 0.5 L 0.15 and 20 mV at W 1 L 0.15. The skew of
-   the two ramp resets at release added 0.57 uA sigma at fs_hot, and MX at
-   W 1 added 0.18 uA. MEQ shorts the ramps until two gate delays after the
-   resets open, MX is W 2, and MI is W 5 L 0.4.
 
 2. Write path
 -------------
@@ -671,16 +636,6 @@ with its cause and the fix that is now in the design.
    (net1, net2 and so on), so the stress probes and reports use those names
    below read_bias.
 
-4.20 Comparator integrated over long steps
-   With the step capped at 300 ps, ngspice stepped over the comparator's
-   regeneration and settled it to the wrong side: the first read after
-   read-mode entry at ss_cold gave 4 of 16 columns wrong, and func_corners
-   at ss_cold 125 of 128 bits. The charge tolerance does not limit the step
-   on nodes of 10 to 20 fF, and a chgtol of 1e-17 fixes it at three times
-   the CPU. The read, energy and function benches cap the step at 100 ps,
-   which costs about 1.4 to 1.6 times the CPU of the whole-macro reads, and
-   the offset bench caps it at 50 ps, where its trip agrees with 20 and
-   10 ps (200 ps moved the trip by more than 3 uA at tt).
 
 5. Open failures
 ----------------
@@ -713,6 +668,56 @@ with its cause and the fix that is now in the design.
    core it is met at tt (1.42 %) and missed at the other four corners, up to
    6.34 % at ss_cold (run E, the whole sign-off run of the README, section
    2). Entry 1.14 gives the three attempts.
+
+5.3 Sense time and the read bias range
+   The sense latch is an NMOS pair charged only by the mirror currents, with
+   about 60 fF of latch gates and mirror drains on each node. At ss_cold its
+   nodes take 2.0 to 2.4 ns to split by 0.5 V within a 2.47 ns sense enable,
+   and at a low V_b they peak at 0.27 to 0.58 V, below the NOR latch's
+   threshold, although the right node is the higher one. The rows
+   sense_time and read_vb measure these cases at every corner and are
+   missed, and the offset bench still judges the split of the latch nodes
+   rather than dout.
+
+   One attempt is recorded. The mirrors charged two ramp nodes of about
+   15 fF, held at ground while se was low and shorted together until two
+   gate delays after se, and an NMOS-input clocked comparator with its tail
+   on se decided once the ramps passed its input threshold, so the
+   difference integrated for 0.3 to 0.45 ns first. Its decide nodes were
+   precharged high and set an output latch from full-rail levels. On the
+   schematic it met sense_time at every corner (0.56 to 0.86 ns at 0.15 of
+   the worst separation) and read_vb, with a latch share of the offset of
+   0.18 to 0.28 uA and a systematic trip of -0.025 uA. It was not kept for
+   two reasons. Drawn in the column slice, each ramp carried 27 fF of
+   wiring, most of it along the 78 um common-centroid mirror stack, so
+   sense_time rose to 1.20 to 1.99 ns and read_vb missed 3 bits at V_b
+   0.90 V. In the whole-macro read bench a P read right after an AP read
+   kept 5 of 16 bits wrong at tt even on the schematic, because rl and rlr
+   settle through about 1 pF of mirror gates at the cell current with a
+   time constant of a few ns, and the comparator decided within 0.5 ns of
+   se, before they had settled. The NMOS latch, which integrates for about
+   2 ns, reads those words right.
+
+   A comparator stage therefore needs ramp nodes clear of the mirror
+   channel (the comparator placed at the mirror outputs, or the mirror
+   units folded so that their drains sit together) and inputs that have
+   settled by se, for example rl and rlr equalized at the start of each
+   access, or mirror gates of less area at the cost of mirror offset. The
+   attempt also showed the following, which hold for the next one.
+
+   - A PMOS-input comparator never evaluated, because the channel charge of
+     W 4 L 1 inputs pulled its internal nodes 0.7 V below ground when its
+     tail opened. A comparator fired on a fixed delay of se met ramps that
+     had already reached 1.5 V at tt. An NMOS latch with a PMOS header
+     opened after the split took 1.1 to 1.2 ns for an AP read.
+   - The kit scales the nfet_01v8 threshold mismatch by width and length
+     terms, to 44 mV sigma at W 0.5 L 0.15, so the skew of two minimum ramp
+     resets at release added 0.57 uA sigma at fs_hot until a device shorted
+     the ramps through the release.
+   - With the step capped at 300 ps ngspice stepped over the comparator's
+     regeneration and settled it to the wrong side (4 of 16 columns in the
+     first read at ss_cold). A 100 ps cap cost 1.4 to 1.6 times the CPU of
+     the whole-macro reads, and a chgtol of 1e-17 three times.
 
 6. Layout
 ---------

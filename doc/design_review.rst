@@ -295,29 +295,28 @@ README's, section 2. The rows named below give their figures there.
        judged the split at 1.1 ns and the read bench had no offset, so no
        row saw it.
      - serious
-     - The mirrors charge two small ramp nodes, held at ground and shorted
-       together until se, and a clocked comparator with its tail on se
-       decides once the ramps pass its input threshold. Its decide nodes
-       are precharged high and set an output latch from full-rail levels.
-       The offset bench judges each decision at dout at the end of the
-       sense window (design notes, section 1.20).
-     - sense_time (se to a settled dout with 0.15 of the worst separation
-       against the data), read_offset and read_margin at dout, every corner
-       (run G). On the previous amplifier sense_time gave 1.21 to 1.74 ns.
+     - Open. The row sense_time (se to a settled dout with 0.15 of the
+       worst separation against the data, 1.0 ns) now measures the case at
+       every corner and is missed. A regenerating comparator on integrating
+       ramps met it on the schematic but not with its drawn ramp wiring,
+       and misread back-to-back reads, so it was not kept (design notes,
+       section 5.3).
+     - sense_time, missed and listed in signoff/pending (run G). The
+       offset bench's decision at dout is listed there too
+       (offset_at_dout).
    * - S2
      - With V_b at 0.99 V one read in five failed at ss_cold, at 0.95 V
        every read kept the previous word, and at 0.90 V the same happened
        at fs_hot. The latch nodes peaked at 0.27 to 0.58 V, below the NOR
        latch's threshold, although the right node was the higher one.
      - serious
-     - The regenerating amplifier of S1, whose output latch takes only
-       full-rail levels. The read is specified over V_b 0.95 to 1.05 V and
-       must decide right at 0.90 V.
+     - Open with S1. The read is specified over V_b 0.95 to 1.05 V and must
+       decide right at 0.90 V, which the row read_vb measures.
      - read_vb (one column, P and AP reads from the other word at V_b 0.90
-       and 1.05 V, dout checked, every corner) and separation_vb (run G).
-       The whole-macro read at the V_b ends is the make target vb_ends,
-       recorded in the README, section 2.2. A P read right after an AP read
-       at V_b 0.90 V is still open (signoff/pending, read_vb_back_to_back).
+       and 1.05 V, dout checked, every corner), missed and listed in
+       signoff/pending, and separation_vb, met (run G). The whole-macro
+       read at the V_b ends is the make target vb_ends, recorded in the
+       README, section 2.2.
    * - S3
      - The drawn core was 57.9 by 38.1 um with a 34.9 um wide sense
        amplifier, while the wire loads assumed a 7.0 um column pitch, and
@@ -337,9 +336,9 @@ README's, section 2. The rows named below give their figures there.
      - Every tile puts two equal drains on each line, and the two lines
        are mirrored about the tile's centre line (design notes, section
        1.19).
-     - the systematic trip with mismatch off, ``signoff sim
-       signoff/jewra.toml offset --samples 0`` at every corner on the drawn
-       core (README, section 2.1), and read_margin (run G).
+     - read_margin, the mean offset plus and minus three sigma (run G),
+       and the systematic trip with mismatch off at the crossings (README,
+       section 2.1).
    * - S5
      - At read-mode exit wlr rose from 1.085 to 1.288 V because the
        replica's sl pull-down turned off before its output switch.
@@ -362,15 +361,12 @@ README's, section 2. The rows named below give their figures there.
        seconds a run, and the whole-macro reads at the V_b ends are the make
        target vb_ends outside CI.
      - the CPU time of run G, README, section 6. The whole CI is still
-       above its 100 CPU-minute budget (signoff/pending, ci_cpu_budget),
-       mostly because the comparator needs a 100 ps step in the
-       whole-macro benches (design notes, section 4.20).
+       above its 100 CPU-minute budget (signoff/pending, ci_cpu_budget).
    * - W8
      - A PMOS cross-coupled pair over a latch held reset to ground is fully
        on through read mode, about 10 mA over 16 columns.
      - moderate
-     - The comparator's decide nodes are precharged high while se is low
-       and its tail opens only with se, and the ramps held at ground carry
-       the mirror currents only, so nothing draws current outside the
-       sense window.
+     - The present latch has no PMOS pair. The comparator of the attempt in
+       S1 precharged its decide nodes high while se was low and opened its
+       tail only with se, which a regenerating stage must keep.
      - idle_current and read_energy (run G).
