@@ -245,11 +245,15 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# A whole-macro simulation holds about 2.7 GB, so sign-off runs at most one
+# simulation for every 3 GB of memory, and no more than there are cores.
+SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES'); print(max(1, min(os.cpu_count(), memory // (3 << 30))))")
+
 # Both configurations run even when the first fails, and either failing fails
 signoff: all
 	status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/jewra_core.toml || status=1; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	signoff run signoff/jewra_core.toml -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 
 clean:
