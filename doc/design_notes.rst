@@ -640,7 +640,7 @@ with its cause and the fix that is now in the design.
 4.20 Whole-macro simulations out of memory
    Each whole-macro simulation holds about 2.6 GB, so eight of them at once
    on a machine of 24 GB, with two more runs beside them, made the kernel
-   kill read and function runs. `make test` gives signoff one simulation
+   kill read and function runs. ``make test`` gives signoff one simulation
    for every 3 GB of memory, and no more than there are cores.
 
 5. Open failures
