@@ -271,11 +271,13 @@ made on the same tree.
 
 The revision of the plan after the drawn core (architecture, section 10)
 was reviewed in the same way, with the read path's failing cases measured on
-the drawn core of run F. The following table lists the cases that this
-revision closes, with the fix and the rows that cover them. Run G is
-`.ci/run` on a clean clone of the tree with the regenerating sense amplifier
-and the core drawn as the bottom slice of one column, and its table is the
-README's, section 2. The rows named below give their figures there.
+the drawn core of run F. The following table lists the cases of this
+revision, with the fix or the reason for none and the rows that cover
+them. Run G is
+`.ci/run` on a clean clone of commit bb935a1, with the core drawn as the
+bottom slice of one column and the wire loads of the drawn tiles, and its
+table is the README's, section 2. The rows named below give their figures
+there.
 
 .. list-table::
    :header-rows: 1
@@ -315,8 +317,8 @@ README's, section 2. The rows named below give their figures there.
      - read_vb (one column, P and AP reads from the other word at V_b 0.90
        and 1.05 V, dout checked, every corner), missed and listed in
        signoff/pending, and separation_vb, met (run G). The whole-macro
-       read at the V_b ends is the make target vb_ends, recorded in the
-       README, section 2.2.
+       read at the V_b ends is the make target vb_ends (README, section
+       2.2).
    * - S3
      - The drawn core was 57.9 by 38.1 um with a 34.9 um wide sense
        amplifier, while the wire loads assumed a 7.0 um column pitch, and

@@ -76,43 +76,46 @@ array of drawn storage tiles (`layout/tile_loads.tcl`), which
 
 The tables below are written by `doc/results_table.py` from the
 `spec/table.md` of the last whole sign-off run of each configuration, and
-name that run. That run was `.ci/run` on a clean clone of commit 640ae09,
-held to two cores (section 6), and is run F of the design review. Later
-commits changed only the documentation. The read core
-(storage rows 0 and 1, the reference pair and the sense amplifier) is drawn,
-and every bench of the macro simulates its capacitance-only extraction. The
-other blocks are simulated from their schematics with estimated wire loads,
-which signoff reports as "on the schematic".
+name that run. That run was `.ci/run` on a clean clone of commit bb935a1 on
+eight cores (section 6), and is run G of the design review. The read core
+is drawn as the bottom slice of one column, and every bench of the macro
+simulates its capacitance-only extraction. The other blocks are simulated
+from their schematics with the wire loads of the drawn tiles, which signoff
+reports as "on the schematic".
 
 <!-- results begin jewra -->
 
-Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 14:14 UTC, verdict OPEN.
+Every figure in this table comes from `signoff run signoff/jewra.toml` of 2026-12-21 19:55 UTC, verdict FAIL.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read back in all 16 words | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | checkerboard and inverse written and read back in four words | at least 128 | 128 | bits | tt | 128 | 128 | met on the schematic |
-| word-line enable to latched data, extracted core in the array | at most 10 | 8.026 | ns | ss_cold | 7.055 | 8.026 | met on the schematic |
-| cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 4.9567 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 4.9567 | 12.031 | met on the schematic |
-| read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 | 0.22653 |  | ss_cold, sigma of 30 samples | 0.16635 | 0.22653 | met on the schematic |
-| junction read current, storage and reference cells, both states | at most 40 | 30.912 | uA | ff_hot | 30.912 | 30.912 | met on the schematic |
-| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 69.432 | pJ | tt | 69.432 | 69.432 | met on the schematic |
-| junction current, each direction from its starting state, 3.0 V word line | at least 240 | 254.68 | uA | ss_cold | 254.68 | 254.68 | met on the schematic |
-| largest voltage across any nfet_01v8 terminal pair during writes | at most 1.98 | 2.198 | V | ff_hot | 2.198 | 2.198 | missed on the schematic |
-| model current separation against the transistor read path at the same corner | at most 15 | 0.61407 | % | fs_hot | 0.15844 | 0.61407 | met on the schematic |
+| word-line enable to latched data, extracted core in the array | at most 10 | 7.9689 | ns | ss_cold | 6.892 | 7.9689 | met on the schematic |
+| cell against reference current, both states, R_P at +-3 sigma, other rows holding opposite data | at least 4 | 4.8694 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 4.8694 | 11.956 | met on the schematic |
+| read-path input offset sigma over that corner's worst separation, no trim | at most 0.25 | 0.22154 |  | sf_cold, sigma of 30 samples | 0.15796 | 0.22154 | met on the schematic |
+| junction read current, storage and reference cells, both states | at most 40 | 30.931 | uA | ff_hot | 30.931 | 30.931 | met on the schematic |
+| one 16-bit read in a burst, every supply and the read bias V_b | at most 90 | 68.546 | pJ | tt | 68.546 | 68.546 | met on the schematic |
+| junction current, each direction from its starting state, 3.0 V word line | at least 240 | 234.56 | uA | ss_cold | 234.56 | 234.56 | missed on the schematic |
+| largest voltage across any nfet_01v8 terminal pair during writes | at most 1.98 | 2.1846 | V | ff_hot | 2.1846 | 2.1846 | missed on the schematic |
+| model current separation against the transistor read path at the same corner | at most 15 | 0.62662 | % | fs_hot | 0.18437 | 0.62662 | met on the schematic |
 | self-checking bench of the logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs not at 0 or 1 after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the logic in the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 400 MHz, 5% derate | at least 0 | 0.037 | ns | tt | 0.037 | 0.037 | met |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.095 | ns | tt | 0.095 | 0.095 | met |
-| word-line enable to latched data after extraction, at typical | at most 6 | 7.2773 | ns | tt | 7.2773 | 7.2773 | missed on the schematic (stretch) |
-| log10 of the model bit-error rate | at most -6 | -6.4081 |  | sf_cold | -10.444 | -6.4081 | met on the schematic (stretch) |
-| mean read-path offset plus and minus three sigma, over that corner's worst separation | at least -1, at most 1 | -0.69253 |  | ss_cold, 3sigma of 30 samples | -0.69253 | 0.66665 | met on the schematic |
-| settled junction read current against I_rd, storage and reference cells, both states | at most 2 | 6.3443 | % | ss_cold | 1.422 | 6.3443 | missed on the schematic |
-| fastest 20 to 80 % edge of bl and sl at the write driver, in writes of both data | at most 1.25 | 1.2233 | V/ns | ff_hot | 1.2233 | 1.2233 | met on the schematic |
-| model separation of cell and reference current, both states, R_P at +-3 sigma, the specification's separation limit | at least 4 | 4.9767 | uA | fs_hot | 4.9767 | 7.6913 | met on the schematic |
-| standby current of the macro from VDD, VDDH and V_b, without the I_rd input | at most 100 | 55.424 | uA | ff_hot | 33.862 | 55.424 | met on the schematic |
-| largest current of a junction not being written or read, in writes of both data, read-mode entry, an access and read-mode exit | at most 100 | 91.242 | uA | ff_hot | 55.759 | 91.242 | met on the schematic |
+| word-line enable to latched data after extraction, at typical | at most 6 | 7.2353 | ns | tt | 7.2353 | 7.2353 | missed on the schematic (stretch) |
+| log10 of the model bit-error rate | at most -6 | -6.4254 |  | sf_cold | -11.083 | -6.4254 | met on the schematic (stretch) |
+| mean read-path offset plus and minus three sigma, over that corner's worst separation | at least -1, at most 1 | 0.74277 |  | sf_cold, 3sigma of 30 samples | -0.58684 | 0.74277 | met on the schematic |
+| outputs not at the expected value where valid falls after each of the read bench's five reads | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| one-column worst separation of cell and reference current at V_b 0.95 and 1.05 V, both states, R_P at +-3 sigma | at least 4 | 4.3506 | uA | fs_hot | 4.3506 | 6.2057 | met on the schematic |
+| sense enable to dout settled past 90 % of its swing, input 0.15 of the worst separation against the data, both states | at most 1 |  | ns |  |  |  | not measured |
+| wrong bits of a P and an AP read of one column at its worst junctions, each from the other word, dout checked | at most 0 | 2 |  | ss_cold vb_level=0.9 | 0 | 2 | missed on the schematic |
+| settled junction read current against I_rd, storage and reference cells, both states | at most 2 | 6.3082 | % | ss_cold | 1.3502 | 6.3082 | missed on the schematic |
+| fastest 20 to 80 % edge of bl and sl at the write driver, in writes of both data | at most 1.25 | 1.1018 | V/ns | ff_hot | 1.1018 | 1.1018 | met on the schematic |
+| model separation of cell and reference current, both states, R_P at +-3 sigma, the specification's separation limit | at least 4 | 4.954 | uA | fs_hot | 4.954 | 7.6534 | met on the schematic |
+| standby current of the macro from VDD, VDDH and V_b, without the I_rd input | at most 100 | 55.667 | uA | ff_hot | 34.109 | 55.667 | met on the schematic |
+| largest current of a junction not being written or read, in writes of both data, read-mode entry, an access and read-mode exit | at most 100 | 84.664 | uA | ff_hot | 52.859 | 84.664 | met on the schematic |
 | junctions that change state over power-down and power-up in both supply orders, with a write stuck on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | sequencer outputs active while en is low, or released before two clock edges, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 
@@ -123,30 +126,37 @@ Magic, LVS through Magic and Netgen, and one row on the core alone.
 
 <!-- results begin jewra_core -->
 
-Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 14:14 UTC, verdict PASS.
+Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2026-12-21 19:56 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| drawn read core alone: cell against reference current, both states, R_P at +-3 sigma, the other storage cell holding opposite data | at least 4 | 5.6886 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 5.6886 | 14.031 | met |
+| drawn read core alone: cell against reference current, both states, R_P at +-3 sigma, the other storage cell holding opposite data | at least 4 | 5.5534 | uA | fs_hot rp_cell_sigma=3 rp_ref_sigma=-3 | 5.5534 | 14.07 | met |
 
 <!-- results end jewra_core -->
 
-Two rows stay open in `signoff/pending` after three recorded attempts each:
-nfet_01v8_stress (design notes, section 5.1) and read_tracking (design notes,
-section 1.14). The CI budget of 100 CPU-minutes is missed as well and stands
-there (section 6). Every other row is met. The planted faults are caught: the
-half-width replica of read_bias by read_current, the one-column rsl pull-down
-of the row driver by model_separation, the early sense enable by the logic
-bench (three of three in run F) and the reference drain on rl of the drawn
-core by LVS. `signoff run signoff/jewra.toml --release`, run once on a clean
-clone of commit 3ecc1b7 (run E, whose figures run F repeats exactly), ends SIGNOFF FAIL on these same two rows and on
-nothing else.
+Run G ended SIGNOFF FAIL because write_current, met in earlier runs,
+was missed and not yet listed. It now stands in `signoff/pending` with its
+cause, the heavier drawn sl line, which slows the write driver's sl edge
+into the bench's window. The commits after run G changed only
+`signoff/pending`, the documentation and the number of sign-off jobs
+(section 6). The open rows are write_current, nfet_01v8_stress (design
+notes, section 5.1), read_tracking (section 1.14), and sense_time and
+read_vb (section 5.3), which the present sense amplifier misses. Every
+other row is met, and the drawn core alone ends SIGNOFF PASS. The planted
+faults are caught: the half-width replica of read_bias by read_current, the
+one-column rsl pull-down of the row driver by model_separation, the early
+sense enable by the logic bench and the reference drain on rl of the drawn
+core by LVS.
 
 ### 2.1 Crossings
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, with `make crossings`, on the tree of commit
-93f423c, whose circuits are those of run F. The corners are in
+93f423c, before the core was redrawn as a slice and the wire loads were
+taken from the drawn tiles. `make crossings` has not been run on the present
+tree; a start on it was stopped after its first benches to leave the
+machine to run G (write_current 265.2 uA, disturb 60.6 uA, edge_rate
+0.86 V/ns and sense_time 2.53 ns, missed, at ff_hot_low). The corners are in
 `benches/crossings/jewra_crossings.toml`, and the figures are given in the
 following table.
 
@@ -164,6 +174,14 @@ now part of the disturb row, is 55.1, 33.4 and 55.9 uA at the three
 crossings. The runs were `make crossings` on 2026-12-21 (12:36 to 12:55
 UTC), one `signoff sim` a bench and crossing, and the target exits non-zero
 because read_tracking misses.
+
+### 2.2 Read at the ends of the read bias
+
+`make vb_ends` runs the whole-macro read bench at V_b 0.90 and 1.05 V at
+ss_cold and sf_cold. It was started once on the present tree beside a whole
+sign-off run, and the kernel stopped its four simulations for lack of
+memory (design notes, section 4.20), so no figure is recorded. The
+one-column row read_vb gives the read at the V_b ends in section 2.
 
 ## 3. Use
 
@@ -218,6 +236,16 @@ The folders are given in the following table.
 | `build/` | Everything that the Makefile and signoff write: netlists, layouts, extractions and run folders. It is never committed |
 
 ## 6. Run times
+
+Run G, `.ci/run` on a clean clone of commit bb935a1 on all eight cores of
+this machine with no other run beside it, took 18 minutes of wall time and
+122.9 CPU-minutes, as `.ci/run` printed them (ci_minutes and
+ci_cpu_minutes), so it misses the budget of 100 CPU-minutes by 22.9. It was
+not repeated on two cores, where the same work needs at least 62 minutes
+of wall time. `make test` now gives signoff one simulation for every 3 GB
+of memory (seven on this machine), because eight whole-macro simulations
+of about 2.6 GB each, with other runs beside them, ran the machine out of
+memory. The runs below come from earlier trees.
 
 The whole run of section 2 (run F) was `.ci/run` on a clean clone of commit
 640ae09, held to two cores with `taskset -c 0,1` as on the smallest CI
