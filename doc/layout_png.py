@@ -6,7 +6,8 @@
 """Write doc/read_core_layout.png from build/layout/read_core.gds.
 
 The picture shows the whole slice with its blocks named, and beside it the
-two tiles and the latch cell enlarged. Run with a Python that has the
+two tiles and the regenerating stage (cell sense_latch) enlarged, with its
+blocks named. Run with a Python that has the
 klayout module ($PYTHON_EXE), from the project root, after `make layout`.
 """
 
@@ -29,8 +30,13 @@ PIXELS = (900, 1150)
 # Enlargement of the tiles and of the latch cell, and their left edges, in um
 TILE_SCALE = 3.5
 TILE_X = 52.0
-LATCH_SCALE = 2.5
-LATCH_X = 92.0
+LATCH_SCALE = 2.0
+LATCH_X = 70.0
+
+# Blocks of the latch cell, each a run of its device rows from the top
+LATCH_BLOCKS = [("equalize delay x5, x6", 4), ("ramp resets, MEQ", 1),
+                ("input pair, tail", 2), ("comparator", 3),
+                ("output latch", 6)]
 
 
 class Figure:
@@ -100,6 +106,16 @@ def pitch():
     return values["column_pitch"], values["row_pitch"]
 
 
+def device_rows(layout, cell):
+    """Bottom and top of each row of devices in cell, from the top down."""
+    rows = {}
+    for instance in cell.each_inst():
+        box = instance.dbbox()
+        key = round(box.center().y, 2)
+        rows[key] = rows[key] + box if key in rows else box
+    return [(box.bottom, box.top) for _, box in sorted(rows.items(), reverse=True)]
+
+
 def main():
     if not os.path.isfile(GDS):
         sys.exit(f"layout_png: {GDS} is missing, run make layout first")
@@ -139,7 +155,7 @@ def main():
     parts = [("clamps", spanning(blocks, "sky130_fd_pr__nfet_01v8")),
              ("input diodes", spanning(blocks, "sky130_fd_pr__pfet_01v8_lvt")),
              ("control inverters", spanning(blocks, "sky130_fd_sc_hd__inv_1")),
-             ("latch and output", spanning(blocks, "sense_latch"))]
+             ("regenerating stage", spanning(blocks, "sense_latch"))]
     switches = [box for name, box in blocks if name.startswith("sky130_fd_pr__pfet_01v8_hvt")]
     for box in switches:
         parts.append(("read-mode switch", box))
@@ -168,12 +184,28 @@ def main():
         for index, words in enumerate(fingers):
             figure.text(words, notes_x, base + read.center().y * TILE_SCALE + 1.6 - 3.0 * index, 2.0)
 
-    # Enlarged latch cell
+    stage = spanning(blocks, "sense_latch")
+    figure.text("and output latch", x + 1.2, (stage.bottom + stage.top) / 2 - 4.4, 2.2)
+
+    # Enlarged latch cell with its blocks
     latch_box = latch.dbbox()
     latch_base = bottom + 2.0 - latch_box.bottom * LATCH_SCALE
     figure.place(latch, LATCH_SCALE, LATCH_X, latch_base)
-    figure.text("latch and output", LATCH_X, latch_base + 4.0, 2.6)
-    figure.text("(cell sense_latch)", LATCH_X, latch_base + 1.0, 2.2)
+    figure.text("regenerating stage and output latch", LATCH_X, latch_base + 4.0, 2.6)
+    figure.text(f"(cell sense_latch, {width:.1f} x {latch_box.height():.1f} um)", LATCH_X,
+                latch_base + 1.0, 2.2)
+    rows = device_rows(layout, latch)
+    if len(rows) != sum(count for _, count in LATCH_BLOCKS):
+        sys.exit(f"layout_png: sense_latch has {len(rows)} device rows, the blocks name "
+                 f"{sum(count for _, count in LATCH_BLOCKS)}")
+    notes_x = LATCH_X + width * LATCH_SCALE + 1.5
+    first = 0
+    for name, count in LATCH_BLOCKS:
+        low = latch_base + rows[first + count - 1][0] * LATCH_SCALE
+        high = latch_base + rows[first][1] * LATCH_SCALE
+        figure.bracket(notes_x, low, high, 0.5)
+        figure.text(name, notes_x + 1.2, (low + high) / 2 - 0.9, 2.2)
+        first += count
 
     view = lay.LayoutView()
     index = view.show_layout(layout, True)
@@ -188,7 +220,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("apply-text-trans", "true")
     view.set_config("default-text-size", "0.2")
-    view.zoom_box(db.DBox(-4, bottom - 8, LATCH_X + latch_box.width() * LATCH_SCALE + 4, top + 8))
+    view.zoom_box(db.DBox(-4, bottom - 8, notes_x + 30, top + 8))
     view.save_image(PNG, *PIXELS)
     print(f"wrote {PNG}")
 
