@@ -245,7 +245,10 @@ not repeated on two cores, where the same work needs at least 62 minutes
 of wall time. `make test` now gives signoff one simulation for every 3 GB
 of memory (seven on this machine), because eight whole-macro simulations
 of about 2.6 GB each, with other runs beside them, ran the machine out of
-memory. The runs below come from earlier trees.
+memory. Run H, `.ci/run` on a clean clone of commit a258348 (the pending
+list, the documentation and the job cap changed since run G), ended SIGNOFF
+OPEN for jewra and SIGNOFF PASS for jewra_core with seven jobs, in 19
+minutes and 118.3 CPU-minutes. The runs below come from earlier trees.
 
 The whole run of section 2 (run F) was `.ci/run` on a clean clone of commit
 640ae09, held to two cores with `taskset -c 0,1` as on the smallest CI
