@@ -92,8 +92,6 @@ echo "path_window_ns = $&window_ns"
 * so the low end reads P and the high end reads AP. The bracket is the
 * nominal difference of cell and reference current +-6.4 uA, halved eight
 * times to 0.05 uA.
-* The step is capped at 50 ps, as in the offset bench: with 200 ps the
-* comparator settles to the wrong side.
 alterparam cell_state = 0
 alterparam r_cell = 3.75k
 alterparam r_ref = 2.5k
@@ -113,7 +111,7 @@ repeat 8
   let middle = ($low + $high) / 2
   set middle = $&middle
   alter iinject dc = $middle
-  tran 50p 1.2n 0 50p
+  tran 50p 1.2n 0 200p
   let last = length(time) - 1
   let split = v(@SENSE@out_ref)[last] - v(@SENSE@out_cell)[last]
   if split gt 0

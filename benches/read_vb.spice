@@ -4,7 +4,10 @@ JEWRA read_vb: reads of both states at one read bias
 * Wrong bits of one column's reads at a given V_b
 * ============================================================================
 
-* The row sets vb_level. Each read starts with dout at the other state.
+* The row sets vb_level. Each read starts with dout at the other state and
+* from settled cell currents, because the rows are selected in the operating
+* point, so it judges the sense amplifier's decision alone. A read right
+* after an access of the other row is left to the whole-macro read bench.
 .param r_cell     = 2.725k
 .param r_ref      = 2.275k
 .param cell_state = 0
