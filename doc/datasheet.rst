@@ -346,8 +346,9 @@ bench uses.
      - 105
      - typical
 
-The read bias V_b is 1.0 V and I_rd is 30 uA at every corner, both from the
-bench.
+The read bias V_b is 1.0 V from a source of 10 ohm or less, which every
+bench of the macro uses. Reads fail with V_b at 0.95 V at ss_cold. I_rd is
+30 uA into the pin at every corner.
 
 4.2 Sign-off results
 ~~~~~~~~~~~~~~~~~~~~

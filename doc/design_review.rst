@@ -372,3 +372,10 @@ there.
        S1 precharged its decide nodes high while se was low and opened its
        tail only with se, which a regenerating stage must keep.
      - idle_current and read_energy (run G).
+   * - S6
+     - The read bias was given as 1.0 V alone. Through 50 ohm, reads fail
+       at tt, fs_hot and ss_cold.
+     - moderate
+     - The datasheet, section 4.1, and the README's port table give a
+       source of 10 ohm or less.
+     - every bench of the macro drives V_b through 10 ohm.

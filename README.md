@@ -45,7 +45,7 @@ drives every logic input except `en`, and takes `en` itself as well.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V core supply and ground |
 | vddh | supply | 3.0 to 3.6 V word-line supply |
-| vb | input | read bias of the bit lines, 1.0 V |
+| vb | input | read bias of the bit lines, 1.0 V from 10 ohm or less (datasheet, section 4.1) |
 | ird | input | read current reference, 30 uA into the pin |
 | en | input | power-good of both supplies. While it is low, every word line is held at 0 and every write driver is idle, with no clock |
 | wl_on[17:0] | input | row enables, rows 16 and 17 are the P and AP references |
