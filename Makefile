@@ -15,7 +15,8 @@ SCHEMATICS   := $(wildcard xschem/*.sch)
 NETLISTS     := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 RTL          := rtl/jewra_ctrl.sv rtl/jewra_ctrl_cosim.sv
 COSIM        := build/rtl/jewra_ctrl_cosim.vvp
-HOSTS        := build/rtl/bench_func_16.vvp build/rtl/bench_func_4.vvp build/rtl/bench_read.vvp
+HOSTS        := build/rtl/bench_func_16.vvp build/rtl/bench_func_4.vvp build/rtl/bench_read.vvp \
+                build/rtl/bench_read_far.vvp
 LEVELS       := spice/wire_loads.spice spice/column.spice spice/array.spice spice/jewra.spice
 OSDI         := build/osdi/mtj.osdi
 KIT_CELLS    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -108,6 +109,13 @@ build/rtl/bench_read.vvp: benches/host_read.sv benches/bench_cosim.sv $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -DHOST_MODULE=host_read_cosim -o $@ -s bench_cosim \
 	    $(RTL) benches/host_read.sv benches/bench_cosim.sv
+
+# The read bench reads rows 15 (P) and 14 (AP), the farthest from the sense
+# amplifiers
+build/rtl/bench_read_far.vvp: benches/host_read.sv benches/bench_cosim.sv $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -DHOST_MODULE=host_read_cosim -DHOST_ROW_P=15 -DHOST_ROW_AP=14 -o $@ \
+	    -s bench_cosim $(RTL) benches/host_read.sv benches/bench_cosim.sv
 
 # ----------------------------------------------------------------------------
 # Read core layout and its LVS netlist

@@ -9,6 +9,9 @@ JEWRA energy: one 16-bit read in a burst, every supply and V_b
 .param junction_rap = 5k
 .param row0_state   = 0
 .param row1_state   = 1
+.param row14_state  = 0
+.param row15_state  = 0
+.param rows_state   = 0
 .param ref_p_state  = 0
 .param ref_ap_state = 1
 

@@ -11,6 +11,9 @@ JEWRA func_corners: checkerboard and inverse in four words from reset
 .param junction_rap = 5k
 .param row0_state   = 0
 .param row1_state   = 1
+.param row14_state  = 0
+.param row15_state  = 0
+.param rows_state   = 0
 .param ref_p_state  = 1
 .param ref_ap_state = 0
 

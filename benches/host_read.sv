@@ -4,8 +4,15 @@
 // ============================================================================
 `timescale 1ps/1ps
 
+`ifndef HOST_ROW_P
+`define HOST_ROW_P 0
+`endif
+`ifndef HOST_ROW_AP
+`define HOST_ROW_AP 1
+`endif
+
 // One read, a pause long enough to leave read mode, then a burst that
-// alternates row 1 (all AP) and row 0 (all P).
+// alternates the AP row and the P row.
 module host_read (
     input  logic        clk,
     input  logic        ready,
@@ -30,9 +37,9 @@ module host_read (
     int     issued;
     int     checked;
 
-    // Row of read k: 0 first, then 1, 0, 1, ...
+    // Row of read k: the P row first, then the AP row, the P row, ...
     function automatic logic [3:0] row_of(input int index);
-        return (index % 2 == 1) ? 4'd1 : 4'd0;
+        return (index % 2 == 1) ? 4'(`HOST_ROW_AP) : 4'(`HOST_ROW_P);
     endfunction
 
     function automatic logic [15:0] word_of(input int index);

@@ -72,8 +72,11 @@ xjewra vdd vddh 0 vb ird en wl_on0 wl_on1 wl_on2 wl_on3 wl_on4 wl_on5 wl_on6
 + wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 dout0
 + dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12
 + dout13 dout14 dout15 jewra rp={junction_rp} rap={junction_rap}
-+ rp_ref={junction_rp_ref} s0={row0_state} s1={row1_state} sp={ref_p_state}
-+ sap={ref_ap_state}
++ rp_ref={junction_rp_ref} s0={row0_state} s1={row1_state} s2={rows_state}
++ s3={rows_state} s4={rows_state} s5={rows_state} s6={rows_state} s7={rows_state}
++ s8={rows_state} s9={rows_state} s10={rows_state} s11={rows_state}
++ s12={rows_state} s13={rows_state} s14={row14_state} s15={row15_state}
++ sp={ref_p_state} sap={ref_ap_state}
 
 * ----------------------------------------------------------------------------
 * Output loads, one kit gate each

@@ -4,30 +4,35 @@ JEWRA read: first read after read-mode entry and back-to-back reads
 * Read access from word-line enable to latched data
 * ============================================================================
 
-* Row 0 holds all P and row 1 all AP, so every burst read moves all 16
-* outputs. The first read of row 1 is the first after read-mode entry.
+* Row 15 holds all P, row 14 all AP and every other storage row AP. Rows
+* 14 and 15 are the farthest from the sense amplifiers, so their reads settle
+* last. Every burst read moves all 16 outputs, the first read of row 14 is
+* the first after read-mode entry, and every P read of the burst comes right
+* after an AP read.
 *
-* Junctions at the corner's worst case for the slowest read. The first read
-* after entry, of AP cells, is the slowest, and its separation is least with
-* the P reference at R_P + 3 sigma (3 % sigma), which lowers the mid-current:
-* 8.023 ns against 7.961 ns at nominal R_P (ss_cold). Storage R_P at
-* + 3 sigma also gives the P reads of the burst their least cell current.
-* With the P reference at - 3 sigma instead, the P reads' worst case, the
-* slowest P read took 6.86 ns at ss_cold against 7.90 ns for the first read
-* (design notes, section 1.17).
+* The storage R_P is at + 3 sigma (3 % sigma), the P reads' least cell
+* current. rp_ref_sigma sets the P reference. At + 3 sigma, the default, it
+* gives the first read after entry, of AP cells and the slowest, its least
+* separation. At - 3 sigma it gives the P reads theirs (design notes,
+* section 1.17).
+.param rp_ref_sigma = 3
+.param ref_sigma    = {rp_ref_sigma}
 .param junction_rp  = 2.725k
-.param junction_rp_ref = 2.725k
+.param junction_rp_ref = {2.5k * (1 + 0.03 * ref_sigma)}
 .param junction_rap = 5k
-.param row0_state   = 0
+.param row0_state   = 1
 .param row1_state   = 1
+.param row14_state  = 1
+.param row15_state  = 0
+.param rows_state   = 1
 .param ref_p_state  = 0
 .param ref_ap_state = 1
 
 .include $ROOT/benches/macro_harness.spice
-.model host_model d_cosim simulation="ivlng" delay=350p sim_args=["$ROOT/build/rtl/bench_read.vvp"]
+.model host_model d_cosim simulation="ivlng" delay=350p sim_args=["$ROOT/build/rtl/bench_read_far.vvp"]
 
 .control
-save v(vdd) v(wl_on0) v(wl_on1) v(valid) v(hs_done)
+save v(vdd) v(wl_on14) v(wl_on15) v(valid) v(hs_done)
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 stop when v(hs_done) > 0.9
@@ -46,7 +51,7 @@ end
 * ----------------------------------------------------------------------------
 * Wrong bits
 * ----------------------------------------------------------------------------
-* The five reads are of rows 0, 1, 0, 1 and 0. Each output is taken where
+* The five reads are of rows 15, 14, 15, 14 and 15. Each output is taken where
 * valid falls, just after the host has sampled it and before the next sense.
 let wrong = 0
 foreach read 1 2 3 4 5
@@ -79,8 +84,8 @@ echo "wrong_bits = $&wrong"
 * ----------------------------------------------------------------------------
 * Access of the burst reads
 * ----------------------------------------------------------------------------
-* Reads 2 and 4 are of row 1, where every right output rises, and reads 3
-* and 5 of row 0, where it falls. Read 2 is the first after read-mode entry.
+* Reads 2 and 4 are of row 14, where every right output rises, and reads 3
+* and 5 of row 15, where it falls. Read 2 is the first after read-mode entry.
 * An output that did not move was already right, because the read before it
 * was wrong, and has no access of its own.
 let worst = 0
@@ -89,16 +94,16 @@ let measured = 0
 foreach read 2 3 4 5
   let start = 0
   if $read = 2
-    meas tran start when v(wl_on1)=$&half rise=1
+    meas tran start when v(wl_on14)=$&half rise=1
   end
   if $read = 3
-    meas tran start when v(wl_on0)=$&half rise=2
+    meas tran start when v(wl_on15)=$&half rise=2
   end
   if $read = 4
-    meas tran start when v(wl_on1)=$&half rise=2
+    meas tran start when v(wl_on14)=$&half rise=2
   end
   if $read = 5
-    meas tran start when v(wl_on0)=$&half rise=3
+    meas tran start when v(wl_on15)=$&half rise=3
   end
   let sample = sample_{$read}
   if start le 0 or start ge sample
