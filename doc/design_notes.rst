@@ -845,6 +845,44 @@ with its cause and the fix that is now in the design.
    onto a via2 of the next tile's cell source. The label sits 1.2 um right of
    the centre line.
 
+6.20 Kit rows off one site grid
+   The second row of control cells first sat 0.315 um off the first row's
+   site grid, so the contacts of their shared supply rail came 0.045 um
+   apart (mcon.2) and partly overlapped between the cells, which Magic's
+   rules forbid. Every cell of the three control rows now sits on the first
+   row's 0.46 um site grid.
+
+6.21 Implant fill under a tap cell
+   Where two rows of kit cells overlap, Magic writes implant of its own into
+   the parent, derived from its abstract views of the cells rather than
+   their layouts. With nand2_2 left of dlygate4sd1_1 in the second row, that
+   fill left a psdm notch of 0.365 um in the first row's tap cell (KLayout
+   psdm.1), which Magic's own rules pass. A test of both orders and all
+   turns of the two cells under that tap found the notch unless nand2_2
+   lies unturned to the right of dlygate4sd1_1, and the row is drawn so.
+
+6.22 rd contacts off the rd line
+   rd first stacked its contacts on x1's input, 0.075 um off the centre of
+   the rd line, and the via2 pad stood out of the line to within 0.26 um of
+   the se line (met3.2). The via2 now sits on the line's centre, above the
+   via1 on the input.
+
+6.23 eq_n line over se_d1
+   Both eq_n lines were first drawn down to xn1's output, and the left one
+   ran over the contact of se_d1 on xd2's input, which LVS found as one net.
+   The left line now ends at the metal3 bar that feeds it.
+
+6.24 Equalizer coupling into rl and rlr
+   In the first drawn equalizer, MEQN's gate bar ran below its rlr strip
+   alone, so eq coupled 0.64 fF to rlr against 0.14 fF to rl, and MEQP put
+   an rl strip next to the tail strip at the end of the mirror stack, which
+   raised the coupling from tail to rl to 11.09 fF against 10.60 fF to rlr.
+   A second gate bar now runs as far above MEQN's rl strip, and MEQP puts
+   rlr next to the mirror stack, which also offsets the 0.23 fF that the
+   stack alone gave rl over rlr. eq couples 0.69 fF to each line, tail
+   10.83 fF to rl and 10.86 fF to rlr, and the lines carry 72.02 and
+   71.75 fF.
+
 7. Model
 --------
 

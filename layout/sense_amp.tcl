@@ -27,7 +27,9 @@ load sense_amp
 snap internal
 
 # Heights, from the top edge down. The switch halves sit 0.8 um from the
-# mirror stack, which is 78.15 um long.
+# mirror stack, which is 78.15 um long, and the lower one 0.8 um below the
+# equalizer's PMOS. The equalizer's NMOS and its gate bar lie between the
+# well and the control rows.
 set top_tap    -0.36
 set clamp_y    -1.335
 set clamp_pad  -2.11
@@ -36,13 +38,20 @@ set ring_top   -2.985
 set link_top   -3.6
 set switch_top [expr {$link_top - 1.38}]
 set mirror_y   [expr {$switch_top - 1.105 - 0.8 - 39.075}]
-set switch_low [expr {$mirror_y - 39.075 - 0.8 - 1.105}]
+set equalizer_high [expr {$mirror_y - 39.075 - 0.8 - 0.785}]
+set equalizer_low  [expr {$equalizer_high - 1.84}]
+set equalizer_mid  [expr {($equalizer_high + $equalizer_low) / 2}]
+set switch_low [expr {$equalizer_low - 0.785 - 0.8 - 1.105}]
 set link_low   [expr {$switch_low - 1.38}]
 set ring_low   [expr {$link_low - 0.62}]
 set well_low   [expr {$ring_low - 0.385}]
-set row_top    [expr {$well_low - 0.55}]
+set equalizer_n [expr {$well_low - 0.705}]
+set row_top    [expr {$well_low - 1.855}]
+set eq_bar     [expr {$row_top + 0.51}]
 set row_low    [expr {$row_top - 2.72}]
-set latch_top  [expr {$row_low - 1.2}]
+set delay_low  [expr {$row_low - 2.72}]
+set pulse_low  [expr {$delay_low - 2.72}]
+set latch_top  [expr {$pulse_low - 1.2}]
 
 # Mirror stack: 34 fingers of W 4, L 2 at a 2.29 um pitch, strip 0 at the top
 set mirror_fingers 34
@@ -175,10 +184,10 @@ foreach side {-1 1} {
 }
 rect metal2 [at -0.6] [expr {$switch_low - 0.64}] [at 0.6] [expr {$switch_top + 0.64}]
 
-# out_cell and out_ref pass the control inverters on metal4, clear of the
+# out_cell and out_ref pass the control rows on metal4, clear of the
 # cells' inputs and outputs, and come back to metal2 above the latch
 set out_high [expr {$row_top + 0.2}]
-set out_low  [expr {$row_low - 0.82}]
+set out_low  [expr {$pulse_low - 0.82}]
 foreach side {-1 1} {
     rect metal2 [at [expr {$side * 1.2}]] $out_high [at [expr {$side * 0.9}]] [expr {$stack_top + 0.2}]
     rect metal2 [at [expr {$side * 1.2}]] $latch_top [at [expr {$side * 0.9}]] $out_low
@@ -190,56 +199,168 @@ foreach side {-1 1} {
 }
 
 # ----------------------------------------------------------------------------
-# Control inverters
+# Equalizer
 # ----------------------------------------------------------------------------
-# A row of kit cells turned upside down, so that its ground rail faces the
-# well above. x1 (rd to rd_n) has its output on the centre line, where rd_n
-# rises on metal4 to both switch halves and the clamps. x2 (se to se_n)
-# sends se_n down to the latch.
-array set cell_x [list x1 [at -0.885] tap [at 0.495] x2 [at 0.955]]
-array set cell_kind {x1 inv_1 tap tapvpwrvgnd_1 x2 inv_1}
-foreach name {x1 tap x2} {
-    place sky130_fd_sc_hd__$cell_kind($name) $name $cell_x($name) $row_low
-    upsidedown
+# MEQP is two devices of two W 4 fingers below the mirror stack, with strips
+# rlr, rl, rlr in the upper one and rl, rlr, rl in the lower, so that rl
+# and rlr each take two end strips and one inner strip. rlr faces the tail
+# strip at the end of the mirror stack, which evens out the stack's larger
+# coupling from tail to rl. MEQN is one finger of W 4 in the substrate
+# below the well, rl on its upper strip and rlr on its lower. rl and rlr
+# come down to both as mirrored lines, each widened alike over both devices.
+foreach {name y outer} [list meqp_high $equalizer_high 1 meqp_low $equalizer_low -1] {
+    device sky130_fd_pr__pfet_01v8_lvt $name $axis $y 4 0.35 2 both 1
+    foreach offset {0.64 -0.64} { via via1 [at [expr {$outer * 1.75}]] [expr {$y + $offset}] h }
+    via via1 [at [expr {-$outer * 1.75}]] $y h
 }
-set row_left  $cell_x(x1)
-set row_right [expr {$cell_x(x2) + 1.38}]
-rect metal1 0 [expr {$row_top - 0.24}] $row_left [expr {$row_top + 0.24}]
-rect metal1 $row_right [expr {$row_top - 0.24}] $right [expr {$row_top + 0.24}]
-rect metal1 [at -3.0] [expr {$row_low - 0.24}] $row_left [expr {$row_low + 0.24}]
-rect metal1 $row_right [expr {$row_low - 0.24}] [at 3.0] [expr {$row_low + 0.24}]
+device sky130_fd_pr__nfet_01v8_lvt meqn $axis $equalizer_n 4 0.15 1 both 1
+via via1 [at -1.75] [expr {$equalizer_n + 0.22}] h
+via via1 [at 1.75] [expr {$equalizer_n - 0.22}] h
+
+foreach side {-1 1} {
+    rect metal2 [at [expr {$side * 2.22}]] [expr {$equalizer_low - 0.84}] \
+        [at [expr {$side * 1.45}]] [expr {$stack_low - 0.2}]
+    rect metal2 [at [expr {$side * 2.22}]] [expr {$equalizer_n - 0.35}] \
+        [at [expr {$side * 1.45}]] [expr {$equalizer_n + 0.35}]
+    rect metal2 [at [expr {$side * 2.22}]] $equalizer_n [at [expr {$side * 1.92}]] [expr {$equalizer_low - 0.84}]
+}
+
+# eq_n: MEQP's gate contacts joined at each end, each end fed by its own
+# metal2 line at the sides of the column
+foreach side {-1 1} {
+    set x [at [expr {$side * 2.32}]]
+    rect metal1 [expr {$x - 0.13}] [expr {$equalizer_low - 0.475}] [expr {$x + 0.13}] [expr {$equalizer_high + 0.475}]
+    via via1 [at [expr {$side * 2.52}]] $equalizer_mid
+}
+
+# eq: MEQN's gate contacts joined by a bar below the device and another
+# above it, 0.64 um from its centre, so that each strip has an eq bar for
+# its neighbour
+set eq_top [expr {2 * $equalizer_n - $eq_bar}]
+foreach side {-1 1} {
+    set x [at [expr {$side * 2.275}]]
+    rect metal1 [expr {$x - 0.13}] [expr {$eq_bar - 0.13}] [expr {$x + 0.13}] [expr {$eq_top + 0.13}]
+}
+foreach y [list $eq_bar $eq_top] {
+    rect metal1 [at -2.405] [expr {$y - 0.13}] [at 2.405] [expr {$y + 0.13}]
+}
+
+# ----------------------------------------------------------------------------
+# Control rows
+# ----------------------------------------------------------------------------
+# Three rows of kit cells. The first is turned upside down, so that its
+# ground rail faces the well above, and shares its supply rail with the
+# second, which shares its ground rail with the third. x1 (rd to rd_n) has
+# its output on the centre line, where rd_n rises on metal4 to both switch
+# halves and the clamps. x2 (se to se_n) sends se_n down to the latch. The
+# pulse logic delays se through xd1 and xd2 into xn1, whose output eq_n
+# goes to xi1 and up to MEQP, and xi1's output eq goes up to MEQN.
+#
+# Cells that share a rail sit on one 0.46 um site grid, or the contacts of
+# their rails collide, and every row stays within 2.84 um of the centre
+# line, clear of the vdd straps' contacts. Magic fills implant between
+# overlapping rows from its own view of the cells. Under the first row's
+# tap that fill left a psdm notch of 0.365 um unless xn1 lies unturned to
+# the right of xd2, so the second row is drawn that way.
+array set cell_x [list xi1 [at -2.265] x1 [at -0.885] tap [at 0.495] x2 [at 0.955] \
+                       xd2 [at -2.725] xn1 [at 0.495] xd1 [at -2.725] pulse_tap [at 0.955]]
+array set cell_kind {xi1 inv_1 x1 inv_1 tap tapvpwrvgnd_1 x2 inv_1 xd2 dlygate4sd1_1
+                     xn1 nand2_2 xd1 dlygate4sd3_1 pulse_tap tapvpwrvgnd_1}
+foreach {name y turns} [list xi1 $row_low {upsidedown sideways} x1 $row_low upsidedown \
+                            tap $row_low upsidedown x2 $row_low upsidedown \
+                            xd2 $delay_low {} xn1 $delay_low {} \
+                            xd1 $pulse_low {upsidedown sideways} pulse_tap $pulse_low upsidedown] {
+    place sky130_fd_sc_hd__$cell_kind($name) $name $cell_x($name) $y
+    foreach turn $turns { $turn }
+}
+
+# Rails outside the cells. The rows span -2.265 to 2.335, -2.725 to 2.795
+# and -2.725 to 1.415 um from the centre line.
+rect metal1 0 [expr {$row_top - 0.24}] [at -2.265] [expr {$row_top + 0.24}]
+rect metal1 [at 2.335] [expr {$row_top - 0.24}] $right [expr {$row_top + 0.24}]
+rect metal1 0 [expr {$delay_low - 0.24}] [at -2.725] [expr {$delay_low + 0.24}]
+rect metal1 [at 2.795] [expr {$delay_low - 0.24}] $right [expr {$delay_low + 0.24}]
+foreach {y right_end top} [list $row_low 2.795 3 $pulse_low 1.415 2] {
+    rect metal1 [at -3.0] [expr {$y - 0.24}] [at -2.725] [expr {$y + 0.24}]
+    rect metal1 [at $right_end] [expr {$y - 0.24}] [at 3.0] [expr {$y + 0.24}]
+    foreach offset {-3.0 3.0} { stack [at $offset] $y 1 $top h }
+}
 rect metal3 0 [expr {$row_low - 0.35}] $right [expr {$row_low + 0.25}]
-foreach offset {-3.0 3.0} {
-    stack [at $offset] $row_low 1 3 h
-}
 
 # rd_n: output of x1 up to the metal4 line
 stack $axis [expr {$row_low + 0.75}] 0 4 h
 rect metal4 [at -0.15] [expr {$row_low + 0.6}] [at 0.15] [expr {$clamp_pad + 0.2}]
 
-# rd and se: full-width metal3 lines, taken down beside the cells and led to
-# the inputs on metal1
+# rd and se: full-width metal3 lines. rd drops straight onto x1's input.
+# se drops beside x2 to its input and on to xd1's in the third row.
 set rd_y [expr {$row_low + 1.45}]
 set se_y [expr {$row_low + 2.15}]
 set input_y [expr {$row_low + 1.525}]
 rect metal3 0 [expr {$rd_y - 0.2}] $right [expr {$rd_y + 0.2}]
 rect metal3 0 [expr {$se_y - 0.2}] $right [expr {$se_y + 0.2}]
-foreach {pin_x drop_x line_y} [list [at -0.4] [at -2.4] $rd_y [at 1.44] [at 2.4] $se_y] {
-    via mcon $pin_x $input_y
-    rect metal1 [expr {min($pin_x, $drop_x) - 0.13}] [expr {$input_y - 0.13}] \
-        [expr {max($pin_x, $drop_x) + 0.13}] [expr {$input_y + 0.13}]
-    via via1 $drop_x $input_y h
-    rect metal2 [expr {$drop_x - 0.15}] [expr {min($input_y, $line_y) - 0.15}] \
-        [expr {$drop_x + 0.15}] [expr {max($input_y, $line_y) + 0.15}]
-    via via2 $drop_x $line_y h
-}
+stack [at -0.4] $input_y 0 2
+via via2 [at -0.4] $rd_y h
+
+set x [at 1.3]
+set delay_in [expr {$pulse_low + 1.3}]
+foreach y [list $input_y $delay_in] { via via1 $x $y }
+via mcon [at 1.44] $input_y
+rect metal1 [expr {$x - 0.13}] [expr {$input_y - 0.145}] [at 1.555] [expr {$input_y + 0.145}]
+via mcon [at 0.7] $delay_in
+rect metal1 [at 0.585] [expr {$delay_in - 0.145}] [expr {$x + 0.13}] [expr {$delay_in + 0.145}]
+rect metal2 [expr {$x - 0.15}] [expr {$delay_in - 0.16}] [expr {$x + 0.15}] [expr {$se_y + 0.15}]
+via via2 $x $se_y h
 
 # se_n: output of x2 down to the latch, with a mirrored line on the left
-# that the latch joins to it
+# that the latch joins to it. xn1 takes it from the right line.
 stack [at 1.84] [expr {$row_low + 0.75}] 0 2
 foreach side {-1 1} {
     rect metal2 [at [expr {$side * 1.69}]] $latch_top [at [expr {$side * 1.99}]] [expr {$row_low + 0.91}]
 }
+stack [at 1.84] [expr {$delay_low + 1.2}] 0 2
+
+# se_d1: output of xd1 up to xd2's input
+set low  [expr {$pulse_low + 0.8}]
+set high [expr {$delay_low + 1.3}]
+via mcon [at -2.45] $low
+via mcon [at -2.4] $high
+foreach y [list $low $high] { via via1 [at -2.4] $y }
+rect metal2 [at -2.55] [expr {$low - 0.16}] [at -2.25] [expr {$high + 0.16}]
+
+# se_d: output of xd2 to xn1's input B
+set y [expr {$delay_low + 1.2}]
+via mcon [at -0.17] [expr {$delay_low + 0.6}]
+via mcon [at 0.7] $y
+rect metal1 [at -0.3] [expr {$delay_low + 0.455}] [at -0.04] [expr {$y + 0.13}]
+rect metal1 [at -0.3] [expr {$y - 0.13}] [at 0.815] [expr {$y + 0.13}]
+
+# eq_n: output of xn1 onto the right one of two mirrored metal2 lines that
+# rise to both ends of MEQP's gates. A metal3 bar across the second row
+# joins the left line and xi1's input.
+set y [expr {$delay_low + 1.2}]
+via mcon [at 2.57] $y
+via via1 [at 2.52] $y
+set bar [expr {$delay_low + 1.85}]
+rect metal3 [at -2.685] [expr {$bar - 0.165}] [at 2.685] [expr {$bar + 0.165}]
+foreach {side end} [list -1 [expr {$bar - 0.14}] 1 [expr {$y - 0.16}]] {
+    set line [at [expr {$side * 2.52}]]
+    via via2 $line $bar h
+    rect metal2 [expr {$line - 0.15}] $end [expr {$line + 0.15}] [expr {$equalizer_mid + 0.16}]
+}
+set x [at -1.15]
+via via2 $x $bar h
+rect metal2 [expr {$x - 0.15}] $bar [expr {$x + 0.15}] [expr {$input_y + 0.16}]
+via via1 $x $input_y
+via mcon [at -1.3] $input_y
+rect metal1 [at -1.415] [expr {$input_y - 0.145}] $x [expr {$input_y + 0.145}]
+
+# eq: output of xi1 to the centre line and up to MEQN's gate bar, so that
+# it rises between out_cell and out_ref
+set y [expr {$row_low + 2.2}]
+via mcon [at -1.77] $y h
+rect metal1 [at -1.915] [expr {$y - 0.13}] [at 0.16] [expr {$y + 0.13}]
+foreach height [list $y $eq_bar] { via via1 $axis $height h }
+rect metal2 [at -0.15] [expr {$y - 0.13}] [at 0.15] [expr {$eq_bar + 0.13}]
 
 # ----------------------------------------------------------------------------
 # Latch and output
