@@ -136,9 +136,19 @@ def main():
     figure.bracket(x + 25.0, bottom, 0)
     figure.text("sense", x + 26.2, bottom / 2 + 1.5, 3.0)
     figure.text("amplifier", x + 26.2, bottom / 2 - 2.5, 3.0)
-    parts = [("clamps", spanning(blocks, "sky130_fd_pr__nfet_01v8")),
-             ("input diodes", spanning(blocks, "sky130_fd_pr__pfet_01v8_lvt")),
-             ("control inverters", spanning(blocks, "sky130_fd_sc_hd__inv_1")),
+    # The mirror stack is the tallest lvt PMOS, the equalizer's PMOS the others
+    clamps = [(name, box) for name, box in blocks
+              if name.startswith("sky130_fd_pr__nfet_01v8_") and "_lvt" not in name]
+    lvt = sorted((box.height(), name, box) for name, box in blocks
+                 if name.startswith("sky130_fd_pr__pfet_01v8_lvt"))
+    if len(lvt) < 2:
+        sys.exit("layout_png: the layout lacks the mirror stack or the equalizer")
+    mirrors = lvt[-1][2]
+    parts = [("clamps", spanning(clamps, "sky130_fd_pr__nfet_01v8")),
+             ("input diodes", mirrors),
+             ("equalizer", spanning([(name, box) for _, name, box in lvt[:-1]], "sky130")),
+             ("equalizer", spanning(blocks, "sky130_fd_pr__nfet_01v8_lvt")),
+             ("control rows", spanning(blocks, "sky130_fd_sc_hd__")),
              ("latch and output", spanning(blocks, "sense_latch"))]
     switches = [box for name, box in blocks if name.startswith("sky130_fd_pr__pfet_01v8_hvt")]
     for box in switches:
@@ -146,7 +156,6 @@ def main():
     for name, box in parts:
         figure.bracket(x, box.bottom, box.top, 0.5)
         figure.text(name, x + 1.2, (box.bottom + box.top) / 2 - 0.9, 2.2)
-    mirrors = spanning(blocks, "sky130_fd_pr__pfet_01v8_lvt")
     figure.text("and mirrors", x + 1.2, (mirrors.bottom + mirrors.top) / 2 - 4.4, 2.2)
     figure.text(f"slice {width:.1f} x {top - bottom:.1f} um", 0, bottom - 5.0, 2.6)
 
