@@ -125,11 +125,13 @@ class Netlist:
 # ----------------------------------------------------------------------------
 # Flattening
 # ----------------------------------------------------------------------------
-def flat_net(net, prefix, mapping):
+def flat_net(net, prefix, mapping, flat=False):
     if net in GROUND:
         return "0"
     if net in mapping:
         return mapping[net]
+    if flat:
+        return prefix + net.rstrip("#")
     return prefix + net
 
 
@@ -138,6 +140,8 @@ def thin_nfets(netlist, drawn=()):
 
     A drawn cell is simulated as its flat extraction, in which a net n of its
     child x1 is named x1_n, so nets below a drawn cell are named that way.
+    The extraction also drops the '#' that ends the kit cells' internal nets
+    (a_27_47# of a child x2 is x2_a_27_47).
     """
     devices = []
 
@@ -147,7 +151,7 @@ def thin_nfets(netlist, drawn=()):
         ports, instances = netlist.subckts[cell]
         flat = flat or cell in drawn
         for name, nets, child in instances:
-            nets = [flat_net(net, prefix, mapping) for net in nets]
+            nets = [flat_net(net, prefix, mapping, flat) for net in nets]
             here = f"{path}.{name}"
             child_prefix = f"{prefix}{name}_" if flat else f"{here}."
             if child in THIN_NFETS:

@@ -57,6 +57,21 @@ def test_drawn_cell_nets_are_flat():
     ]
 
 
+def test_kit_cell_nets_below_a_drawn_cell_lose_their_hash(tmp_path):
+    leaves = tmp_path / "netlists"
+    leaves.mkdir()
+    (leaves / "cell.spice").write_text((CASES / "netlists" / "cell.spice").read_text())
+    text = (CASES / "netlists" / "driver.spice").read_text()
+    (leaves / "driver.spice").write_text(
+        text.replace(".ends", "x2 mid vss vss vdd vdd buffered sky130_fd_sc_hd__buf_2\n.ends"))
+    drawn = pairs_module.thin_nfets(read_case(netlists=leaves), drawn={"block"})
+    schematic = pairs_module.thin_nfets(read_case(netlists=leaves))
+    assert ("xblock.xdrive.x2.x0", "xblock.xdrive_x2_a_27_47", "xblock.xdrive_mid", "0", "0") in drawn
+    assert ("xblock.xdrive.x2.x1", "xblock.xdrive_buffered", "xblock.xdrive_x2_a_27_47", "0", "0") in drawn
+    assert ("xblock.xdrive.x2.x0", "xblock.xdrive.x2.a_27_47#", "xblock.xdrive.mid", "0", "0") in schematic
+    assert not any("#" in net for _, *nets in drawn for net in nets)
+
+
 def test_known_pairs():
     pairs = pairs_module.terminal_pairs(pairs_module.thin_nfets(read_case()))
     assert pairs == [
