@@ -20,7 +20,9 @@ P and AP into a read current on the column read line rl. Each column has a
 reference pair, one P and one AP cell whose M2 is half the storage width, so
 their summed current on rlr sits midway between the two storage currents. A
 current-mode sense amplifier mirrors rl and rlr into a cross-coupled latch
-that sense enable releases. The cell and read scheme follow "A Spin-Torque
+that sense enable releases. As each access starts, the amplifier shorts rl
+to rlr for a moment, so that every read of a burst starts from one level
+and not from the last read's. The cell and read scheme follow "A Spin-Torque
 Transfer MRAM in 90nm CMOS", chapter 3.
 
 The junction is a bench model, a two-state resistor with R_P 2.5 kOhm (3 %
@@ -192,6 +194,12 @@ The line levels of each mode are given in the following table.
      - 0 (row and both references)
      - VDD
      - sense amplifier
+
+In read mode the sense amplifier shorts rl to rlr through a transmission
+gate from the fall of se, where the sequencer turns the next row on, until
+se delayed by two kit delay cells has fallen. rl settles slowly through
+the gates of its mirror, so without this a read right after a read of the
+other state can start from the wrong side (design notes, 1.20).
 
 At read-mode exit every idle row's rsl falls over about 1.5 ns, after bl has
 started down, so that the read transistors of the idle rows draw little
@@ -824,6 +832,11 @@ table, with the reason for each size.
      - pfet_01v8_lvt
      - 32/2, nf 4, four devices
      - Offset at fs_hot (design notes, 1.15), and rl above 0.53 V at sf_cold
+   * - Equalizer
+     - sense_amp
+     - pfet_01v8_lvt and nfet_01v8_lvt
+     - 16/0.35, nf 4, and 4/0.15
+     - Both types, because rl sits near 1.1 V at fs_hot, where the NMOS does not conduct, and near 0.7 V at ss_cold, where the PMOS does not
    * - Read-mode switch
      - sense_amp
      - pfet_01v8_hvt
@@ -1409,7 +1422,11 @@ The four mirror devices of the sense amplifier share one centroid (units in
 the order ABCDDCBA between dummies), the latch pair is placed ABBA, and the
 reference M2 fingers sit between those of storage rows 0 and 1 in one row of
 equal fingers. The latch outputs rise through the centre of the mirror row
-between ground and supply shields (design notes, 6.7). DRC is clean in KLayout and Magic, LVS
+between ground and supply shields (design notes, 6.7). The equalizer's
+PMOS lies between the mirror stack and the lower switch half, with rl and
+rlr each on two end strips and one inner strip, its NMOS lies below the
+well, and its pulse logic takes two more rows of kit cells (design notes,
+6.24). DRC is clean in KLayout and Magic, LVS
 matches through Magic and Netgen, and the capacitance-only extraction is
 simulated in every bench of the macro (section 4.2). The other blocks are
 not drawn.

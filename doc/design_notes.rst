@@ -220,6 +220,31 @@ with its cause and the fix that is now in the design.
    and the extracted lines carry 63.26 and 62.99 fF.
 
 
+1.20 A P read right after an AP read
+   The read bench read rows 0 and 1 with the P reference at R_P + 3 sigma,
+   so no P read met its worst case. Read at rows 15 and 14, with every other
+   row in AP and the P reference at R_P - 3 sigma, the P read right after
+   the first AP read of a burst kept the previous word in all 16 columns at
+   fs_hot, and was right at the other four corners (``signoff sim
+   signoff/jewra.toml read --at rp_ref_sigma=-3`` on commit 40669cd, drawn
+   core). In column 0, rl - rlr was -0.6 mV at sense enable, so the latch
+   had nothing to decide. rl carries the gates of MD1 and MO1, 0.33 pF
+   each, and MD1 gives 0.21 mS at the 39 uA of a P cell at fs_hot, a time
+   constant of about 4 ns against the 5 ns from word-line enable to sense
+   enable. The old row's turn-off and the new cell's X also move in the
+   first 2 ns of the access. A transmission gate now shorts rl to rlr from
+   the fall of se, where the sequencer turns the next row on, until se
+   delayed through dlygate4sd3_1 and dlygate4sd1_1 has fallen, so each read
+   starts from one level. In a one-column deck of rows 14 and 15 on the
+   schematic, run outside the benches, rl - rlr at sense enable of such a P
+   read rose from 36 % to 76 % of its settled value at fs_hot, and is 81 to
+   87 % at the other corners. A PMOS alone did not conduct at ss_cold,
+   where rl sits near 0.7 V, and an NMOS alone not at fs_hot, where it sits
+   near 1.1 V. An ideal switch held for 1.5 ns instead of 0.8 ns left rl
+   less time to settle and gave 68 % against 83 % at fs_hot. The rows
+   read_bits_after_ap and read_access_after_ap hold the case at every
+   corner.
+
 2. Write path
 -------------
 

@@ -44,7 +44,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 0 {name=MO1 W=32 L=2 nf=4 mult=1 m
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=MD2 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -340 0 0 {name=MO2 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -180 0 0 {name=MEQP W=16 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -80 0 0 {name=MEQN W=4 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -80 0 0 {name=MEQN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=MC1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MC2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MN1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -9,7 +9,8 @@ read, sinks a replica of the bench read current through the junction, and a
 thin-oxide read transistor M2, gated by the node between junction and M1,
 turns the 75 mV step between P and AP into a read current. Each column has a
 reference pair at half the storage width and a latching current sense
-amplifier. The cell and read scheme follow "A Spin-Torque Transfer MRAM in
+amplifier, which shorts its two read lines together as each access starts,
+so that every read of a burst starts from one level. The cell and read scheme follow "A Spin-Torque Transfer MRAM in
 90nm CMOS" (MASc thesis, University of Toronto, 2011), chapter 3.
 
 Sign-off is by `signoff`, a tool the project needs and does not contain
