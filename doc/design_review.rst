@@ -373,9 +373,14 @@ there.
        tail only with se, which a regenerating stage must keep.
      - idle_current and read_energy (run G).
    * - S6
-     - The read bias was given as 1.0 V alone. Through 50 ohm, reads fail
-       at tt, fs_hot and ss_cold.
+     - V_b was given as 1.0 V alone, and through 50 ohm reads fail.
      - moderate
-     - The datasheet, section 4.1, and the README's port table give a
-       source of 10 ohm or less.
-     - every bench of the macro drives V_b through 10 ohm.
+     - The datasheet, section 4.1, and the README give a source of 10 ohm
+       or less.
+     - Every bench of the macro drives V_b through 10 ohm.
+   * - S7
+     - A P read right after an AP read, P reference at R_P - 3 sigma, kept
+       the previous word at fs_hot.
+     - serious
+     - rl and rlr are equalized as each access starts (design notes, 1.20).
+     - read_bits_after_ap and read_access_after_ap, every corner.
