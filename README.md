@@ -135,19 +135,19 @@ Every figure in this table comes from `signoff run signoff/jewra_core.toml` of 2
 
 <!-- results end jewra_core -->
 
-Run G ended SIGNOFF FAIL because write_current, met in earlier runs,
-was missed and not yet listed. It now stands in `signoff/pending` with its
+Run G ended SIGNOFF FAIL because write_current, met in earlier runs, was
+missed and not yet listed. It now stands in `signoff/pending` with its
 cause, the heavier drawn sl line, which slows the write driver's sl edge
-into the bench's window. The commits after run G changed only
-`signoff/pending`, the documentation and the number of sign-off jobs
-(section 6). The open rows are write_current, nfet_01v8_stress (design
-notes, section 5.1), read_tracking (section 1.14), and sense_time and
-read_vb (section 5.3), which the present sense amplifier misses. Every
-other row is met, and the drawn core alone ends SIGNOFF PASS. The planted
-faults are caught: the half-width replica of read_bias by read_current, the
-one-column rsl pull-down of the row driver by model_separation, the early
-sense enable by the logic bench and the reference drain on rl of the drawn
-core by LVS.
+into the bench's window. After run G the sense amplifier gained the
+equalizer of rl and rlr (design notes, 1.20), so every figure in these
+tables is from before it. The open rows are write_current,
+nfet_01v8_stress (design notes, section 5.1), read_tracking (section
+1.14), and sense_time and read_vb (section 5.3), which the present sense
+amplifier misses. Every other row is met, and the drawn core alone ends
+SIGNOFF PASS. The planted faults are caught: the half-width replica of
+read_bias by read_current, the one-column rsl pull-down of the row driver
+by model_separation, the early sense enable by the logic bench and the
+reference drain on rl of the drawn core by LVS.
 
 ### 2.1 Crossings
 
